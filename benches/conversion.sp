@@ -1,5 +1,5 @@
 * ruddytherm one conversion from reset
-.param vdd=3.3 vddd=1.2 pd_time=5u sleep_time=1
+.param pd_time=5u sleep_time=1
 .include whole_circuit.inc
 
 * COUNT
@@ -27,7 +27,7 @@
 .control
 set num_threads=1
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(xdut.phi2) v(xdut.phi2d) v(xdut.bs_h) v(xdut.swap_h) v(xdut.order_h) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
-tran 10n 2460u
+tran 10n 2460u uic
 let phi2 = v(xdut.phi2)
 let phi2d = v(xdut.phi2d)
 let bs = v(xdut.bs_h)

@@ -1,5 +1,5 @@
 * ruddytherm analog supply current, converting and in power-down
-.param vdd=3.3 vddd=1.2 pd_time=5u sleep_time=205u
+.param pd_time=5u sleep_time=205u
 .include whole_circuit.inc
 
 * the window while converting holds ten whole cycles after the wake-up
@@ -13,6 +13,6 @@
 .control
 set num_threads=1
 save i(vdda)
-tran 10n 405u
+tran 10n 405u uic
 .endc
 .end

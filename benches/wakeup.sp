@@ -1,11 +1,11 @@
 * ruddytherm wake-up from power-down
-.param vdd=3.3 vddd=1.2 pd_time=5u sleep_time=1
+.param pd_time=5u sleep_time=1
 .include whole_circuit.inc
 
 .control
 set num_threads=1
 save v(xdut.qa) v(xdut.qb) v(xdut.swap_h) v(xdut.phi1) v(pd) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
-tran 10n 330u
+tran 10n 330u uic
 let qa = v(xdut.qa)
 let qb = v(xdut.qb)
 let swap = v(xdut.swap_h)

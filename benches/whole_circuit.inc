@@ -13,18 +13,19 @@
 .include ../spice/rt_levelup_set.spice
 
 * SUPPLIES
-vdda vdda_source 0 {vdd}
+* both supplies ramp up from 0 V, so the run starts from a real power-up and needs no operating point
+vdda vdda_source 0 pwl(0 0 2u {vdd})
 rdda vdda_source vdda 2
-vddd vddd_source 0 {vddd}
+vddd vddd_source 0 pwl(0 0 1u {vddd})
 rddd vddd_source vddd 2
 
 * BENCH PINS
 * pd falls at pd_time and rises again at sleep_time; rst_n is released before pd
 vclk clk_source 0 pulse(0 {vddd} 1.25u 2n 2n 1.248u 2.5u)
 rclk clk_source clk 100
-vrst rst_source 0 pwl(0 0 1u 0 1.002u {vddd})
+vrst rst_source 0 pwl(0 0 2u 0 2.002u {vddd})
 rrst rst_source rst_n 1k
-vpd pd_source 0 pwl(0 {vddd} {pd_time} {vddd} {pd_time + 2n} 0 {sleep_time} 0 {sleep_time + 2n} {vddd})
+vpd pd_source 0 pwl(0 0 1u {vddd} {pd_time} {vddd} {pd_time + 2n} 0 {sleep_time} 0 {sleep_time + 2n} {vddd})
 rpd pd_source pd 1k
 vtrim trim_source 0 0
 

@@ -1,0 +1,102 @@
+.subckt rt_sc2 vdda vss y1p y1n vcm oinp oinn y2p y2n phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b bs bs_b rst rst_b
+
+* CAPACITORS
+* Cs2, four units per half
+XCSP1 topp smpp cap_cmim w=4u l=4u
+XCSP2 topp smpp cap_cmim w=4u l=4u
+XCSP3 topp smpp cap_cmim w=4u l=4u
+XCSP4 topp smpp cap_cmim w=4u l=4u
+XCSN1 topn smpn cap_cmim w=4u l=4u
+XCSN2 topn smpn cap_cmim w=4u l=4u
+XCSN3 topn smpn cap_cmim w=4u l=4u
+XCSN4 topn smpn cap_cmim w=4u l=4u
+* Cb, half a unit each
+XCBXP topp cbxp cap_cmim w=2.81u l=2.81u
+XCBYP topp cbyp cap_cmim w=2.81u l=2.81u
+XCBXN topn cbxn cap_cmim w=2.81u l=2.81u
+XCBYN topn cbyn cap_cmim w=2.81u l=2.81u
+* Cf2, eight units per half
+XCFP1 oinp y2p cap_cmim w=4u l=4u
+XCFP2 oinp y2p cap_cmim w=4u l=4u
+XCFP3 oinp y2p cap_cmim w=4u l=4u
+XCFP4 oinp y2p cap_cmim w=4u l=4u
+XCFP5 oinp y2p cap_cmim w=4u l=4u
+XCFP6 oinp y2p cap_cmim w=4u l=4u
+XCFP7 oinp y2p cap_cmim w=4u l=4u
+XCFP8 oinp y2p cap_cmim w=4u l=4u
+XCFN1 oinn y2n cap_cmim w=4u l=4u
+XCFN2 oinn y2n cap_cmim w=4u l=4u
+XCFN3 oinn y2n cap_cmim w=4u l=4u
+XCFN4 oinn y2n cap_cmim w=4u l=4u
+XCFN5 oinn y2n cap_cmim w=4u l=4u
+XCFN6 oinn y2n cap_cmim w=4u l=4u
+XCFN7 oinn y2n cap_cmim w=4u l=4u
+XCFN8 oinn y2n cap_cmim w=4u l=4u
+
+* SWITCH CONTROL LOGIC
+* p = phi1d + phi2d.bs, q = phi2d.bs_b
+XML1N1 s_b phi2d l1_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML1N2 l1_m bs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML1P1 s_b phi2d vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML1P2 s_b bs vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2N1 q_b phi2d l2_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML2N2 l2_m bs_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML2P1 q_b phi2d vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2P2 q_b bs_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML3N1 p phi1d_b l3_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML3N2 l3_m s_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML3P1 p phi1d_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML3P2 p s_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4N1 r phi1d_b l4_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML4N2 l4_m q_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML4P1 r phi1d_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4P2 r q_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML5N s s_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML5P s s_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML6N q q_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML6P q q_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SAMPLING SWITCHES
+* bottom plates, y1 swings near vcm
+XSB1N smpp phi1d y1p vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSB1P smpp phi1d_b y1p vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB2 smpp phi2d vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSB3N smpn phi1d y1n vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSB3P smpn phi1d_b y1n vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB4 smpn phi2d vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* top plates, small for low injection
+XST1 topp phi1 vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XST2 topp phi2 oinp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XST3 topn phi1 vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XST4 topn phi2 oinn vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BITSTREAM FEEDBACK
+* half P, X rises with bs = 1, Y falls with bs = 0
+XSX1 cbxp r vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSX2 cbxp s vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSY1 cbyp p vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSY2 cbyp q vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* half N, X rises with bs = 0, Y falls with bs = 1
+XSX3 cbxn p vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSX4 cbxn q vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSY3 cbyn r vcm vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSY4 cbyn s vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* RESET
+* short across Cf2
+XSR1N oinp rst y2p vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSR1P oinp rst_b y2p vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSR2N oinn rst y2n vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSR2P oinn rst_b y2n vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRE LOADS
+XCW1 topp vss cparasitic c=5f
+XCW2 topn vss cparasitic c=5f
+XCW3 smpp vss cparasitic c=3f
+XCW4 smpn vss cparasitic c=3f
+XCW5 oinp vss cparasitic c=3f
+XCW6 oinn vss cparasitic c=3f
+XCW7 y2p vss cparasitic c=5f
+XCW8 y2n vss cparasitic c=5f
+
+.ends rt_sc2
