@@ -69,14 +69,14 @@ Rrst nrst rst 1k
 Rrstb nrstb rst_b 1k
 
 * INTEGRATOR 1
-XOTA1 vdda1 0 oinp1 oinn1 ooutp1 ooutn1 ib1 vcm phi1 phi1_b phi2 phi2_b rt_ota
+XOTA1 vdda1 0 oinp1 oinn1 ooutp1 ooutn1 ib1 vcm phi1 phi1_b phi2 phi2_b cmfb1 cmfb1 rt_ota
 XSC1 vdda 0 qa qb vcm oinp1 oinn1 ooutp1 ooutn1 y1p y1n phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b bs bs_b swap swap_b order order_b rst rst_b rt_sc1
 
 * INTEGRATOR 2 AS THE LOAD
 XSC2 vdda 0 y1p y1n vcm oinp2 oinn2 y2p y2n phi1 phi1_b phi1d phi1d_b
 + phi2 phi2_b phi2d phi2d_b bs bs_b rst rst_b rt_sc2
-XOTA2 vdda2 0 oinp2 oinn2 y2p y2n ib2 vcm phi1 phi1_b phi2 phi2_b rt_ota
+XOTA2 vdda2 0 oinp2 oinn2 y2p y2n ib2 vcm phi1 phi1_b phi2 phi2_b cmfb2 cmfb2 rt_ota
 * comparator input
 Ccmpp y2p 0 30f
 Ccmpn y2n 0 30f

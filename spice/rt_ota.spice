@@ -1,4 +1,6 @@
-.subckt rt_ota vdda vss inp inn outp outn ibias vcm phi1 phi1_b phi2 phi2_b
+.subckt rt_ota vdda vss inp inn outp outn ibias vcm phi1 phi1_b phi2 phi2_b cmfb cmgate
+* cmfb is the switched-capacitor sense output and cmgate the gates of the folding sinks;
+* the modulator joins them, and the loop bench opens the common-mode loop between them.
 
 * BIAS MIRROR
 * PMOS unit w=6u l=4u carries 1 uA at vbp (the ibias pin)
@@ -28,11 +30,11 @@ XMP1 foldp inp tail tail sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20
 XMP2 foldn inn tail tail sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * FOLDING SINKS
-* two sink units per side, 2 uA, gates on the CMFB node
-XMN1A foldp cmfb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1B foldp cmfb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2A foldn cmfb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2B foldn cmfb vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* two sink units per side, 2 uA, gates on the CMFB loop
+XMN1A foldp cmgate vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1B foldp cmgate vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2A foldn cmgate vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN2B foldn cmgate vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CASCODES AND PMOS LOADS
 * NMOS cascodes
