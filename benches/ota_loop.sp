@@ -153,11 +153,6 @@ rhc1 h1 cmfb1 1g
 bh2 h2 0 v=v(xota2.vbnr) + (v(y2p) + v(y2n)) / 2 - v(vcm)
 rhc2 h2 cmfb2 1g
 
-* STARTING POINT
-* the operating point search starts near the front end's and the bias's levels; without it the
-* transistors' self-heating network returns NaN on the first iteration and the search never recovers
-.nodeset v(qa)=0.65 v(qb)=0.69 v(vcm)=1.18 v(vbp)=2.3
-
 .control
 set num_threads=1
 let dm_worst = 1000

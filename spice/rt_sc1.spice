@@ -48,6 +48,7 @@ XCFN7 sumn y1n cap_cmim w=4u l=4u
 XCFN8 sumn y1n cap_cmim w=4u l=4u
 
 * SWITCH CONTROL LOGIC
+* minimum-length hv gates, PMOS twice the NMOS width for even edges; each drives only a few switch gates
 * stay and move terms, p = phi1d + phi2d.bs, q = phi2d.bs_b
 XML1N1 s_b phi2d l1_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XML1N2 l1_m bs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

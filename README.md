@@ -28,7 +28,7 @@ reason, in `signoff/pending`.
 | comparator delay, 0.1 mV input | 1.27 ns | comparator |
 | level shifter rise | 1.66 ns (set variant 2.5 ns) | levelup |
 | rt_sc1 packets, ΔVBE and VBE | +25.34 fC, -34.07 fC | sc1_packet |
-| whole circuit, CPU for 150 us | 1290 CPU-s (conversion extrapolates to about 350 CPU-min) | conversion cut to 150 us |
+| whole circuit, CPU for 150 us | 1290 CPU-s (conversion extrapolates to about 350 CPU-min) | the conversion deck with its transient cut to 150 us, run once with `signoff sim` at tt |
 
 ## Commands
 
