@@ -4,8 +4,10 @@
 
 .control
 set num_threads=1
-save v(xdut.qa) v(xdut.qb) v(xdut.swap_h) v(xdut.phi1) v(pd) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
-tran 10n 330u uic
+* ngspice drops trtol to 1 for a deck with XSPICE devices; 7 is its own default for analog devices
+set xtrtol=7
+save v(xdut.qa) v(xdut.qb) v(xdut.swap_h) v(xdut.phi1) v(xdut.phi2) v(xdut.rst_h) v(pd) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
+tran 100n 200u uic
 let qa = v(xdut.qa)
 let qb = v(xdut.qb)
 let swap = v(xdut.swap_h)
@@ -20,5 +22,24 @@ let dir5 = v(xdut.dir5_h)
 set wr_singlescale
 set wr_vecnames
 wrdata frontend.txt qa qb swap phi1 pin dir0 dir1 dir2 dir3 dir4 dir5
+
+* END OF THE FIRST INTEGRATING CYCLE
+* int_reset falls on the edge that starts phi1 of that cycle, while the phi2 before it is still ending,
+* so the search for its phi2 edge starts 1 us later.
+let half_vdda = vecmax(v(xdut.rst_h)) / 2
+let half_vddd = vecmax(v(pd)) / 2
+let release = -1
+let reset_end = -1
+let cycle_end = -1
+meas tran release when v(pd)=$&half_vddd fall=1
+meas tran reset_end when v(xdut.rst_h)=$&half_vdda fall=1
+let search = reset_end + 1e-6
+meas tran cycle_end when v(xdut.phi2)=$&half_vdda fall=1 td=$&search
+if release gt 0 and reset_end gt release and cycle_end gt search
+  let first_cycle_us = (cycle_end - release) * 1e6
+  echo "first_cycle_us = $&first_cycle_us"
+else
+  echo "error: the pd release, the end of the integrator reset or the phi2 edge after it was not found"
+end
 .endc
 .end

@@ -13,10 +13,72 @@
 .include ../spice/rt_levelup_set.spice
 
 * SUPPLIES
-* both supplies ramp up from 0 V, so the run starts from a real power-up and needs no operating point
-vdda vdda_source 0 pwl(0 0 2u {vdd})
+* Both supplies ramp up from 0 V, so the run starts from a real power-up and needs no operating point.
+* Each ramp is written point by point every 10 ns, because every point is a breakpoint: it holds the time
+* step to 10 ns while the blocks cross their thresholds, and leaves the step free once the supplies are up.
+vdda vdda_source 0 pwl(
++ 0u {vdd*0} 0.01u {vdd*0.005} 0.02u {vdd*0.01} 0.03u {vdd*0.015} 0.04u {vdd*0.02} 0.05u {vdd*0.025}
++ 0.06u {vdd*0.03} 0.07u {vdd*0.035} 0.08u {vdd*0.04} 0.09u {vdd*0.045} 0.1u {vdd*0.05}
++ 0.11u {vdd*0.055} 0.12u {vdd*0.06} 0.13u {vdd*0.065} 0.14u {vdd*0.07} 0.15u {vdd*0.075}
++ 0.16u {vdd*0.08} 0.17u {vdd*0.085} 0.18u {vdd*0.09} 0.19u {vdd*0.095} 0.2u {vdd*0.1}
++ 0.21u {vdd*0.105} 0.22u {vdd*0.11} 0.23u {vdd*0.115} 0.24u {vdd*0.12} 0.25u {vdd*0.125}
++ 0.26u {vdd*0.13} 0.27u {vdd*0.135} 0.28u {vdd*0.14} 0.29u {vdd*0.145} 0.3u {vdd*0.15}
++ 0.31u {vdd*0.155} 0.32u {vdd*0.16} 0.33u {vdd*0.165} 0.34u {vdd*0.17} 0.35u {vdd*0.175}
++ 0.36u {vdd*0.18} 0.37u {vdd*0.185} 0.38u {vdd*0.19} 0.39u {vdd*0.195} 0.4u {vdd*0.2}
++ 0.41u {vdd*0.205} 0.42u {vdd*0.21} 0.43u {vdd*0.215} 0.44u {vdd*0.22} 0.45u {vdd*0.225}
++ 0.46u {vdd*0.23} 0.47u {vdd*0.235} 0.48u {vdd*0.24} 0.49u {vdd*0.245} 0.5u {vdd*0.25}
++ 0.51u {vdd*0.255} 0.52u {vdd*0.26} 0.53u {vdd*0.265} 0.54u {vdd*0.27} 0.55u {vdd*0.275}
++ 0.56u {vdd*0.28} 0.57u {vdd*0.285} 0.58u {vdd*0.29} 0.59u {vdd*0.295} 0.6u {vdd*0.3}
++ 0.61u {vdd*0.305} 0.62u {vdd*0.31} 0.63u {vdd*0.315} 0.64u {vdd*0.32} 0.65u {vdd*0.325}
++ 0.66u {vdd*0.33} 0.67u {vdd*0.335} 0.68u {vdd*0.34} 0.69u {vdd*0.345} 0.7u {vdd*0.35}
++ 0.71u {vdd*0.355} 0.72u {vdd*0.36} 0.73u {vdd*0.365} 0.74u {vdd*0.37} 0.75u {vdd*0.375}
++ 0.76u {vdd*0.38} 0.77u {vdd*0.385} 0.78u {vdd*0.39} 0.79u {vdd*0.395} 0.8u {vdd*0.4}
++ 0.81u {vdd*0.405} 0.82u {vdd*0.41} 0.83u {vdd*0.415} 0.84u {vdd*0.42} 0.85u {vdd*0.425}
++ 0.86u {vdd*0.43} 0.87u {vdd*0.435} 0.88u {vdd*0.44} 0.89u {vdd*0.445} 0.9u {vdd*0.45}
++ 0.91u {vdd*0.455} 0.92u {vdd*0.46} 0.93u {vdd*0.465} 0.94u {vdd*0.47} 0.95u {vdd*0.475}
++ 0.96u {vdd*0.48} 0.97u {vdd*0.485} 0.98u {vdd*0.49} 0.99u {vdd*0.495} 1u {vdd*0.5} 1.01u {vdd*0.505}
++ 1.02u {vdd*0.51} 1.03u {vdd*0.515} 1.04u {vdd*0.52} 1.05u {vdd*0.525} 1.06u {vdd*0.53}
++ 1.07u {vdd*0.535} 1.08u {vdd*0.54} 1.09u {vdd*0.545} 1.1u {vdd*0.55} 1.11u {vdd*0.555}
++ 1.12u {vdd*0.56} 1.13u {vdd*0.565} 1.14u {vdd*0.57} 1.15u {vdd*0.575} 1.16u {vdd*0.58}
++ 1.17u {vdd*0.585} 1.18u {vdd*0.59} 1.19u {vdd*0.595} 1.2u {vdd*0.6} 1.21u {vdd*0.605}
++ 1.22u {vdd*0.61} 1.23u {vdd*0.615} 1.24u {vdd*0.62} 1.25u {vdd*0.625} 1.26u {vdd*0.63}
++ 1.27u {vdd*0.635} 1.28u {vdd*0.64} 1.29u {vdd*0.645} 1.3u {vdd*0.65} 1.31u {vdd*0.655}
++ 1.32u {vdd*0.66} 1.33u {vdd*0.665} 1.34u {vdd*0.67} 1.35u {vdd*0.675} 1.36u {vdd*0.68}
++ 1.37u {vdd*0.685} 1.38u {vdd*0.69} 1.39u {vdd*0.695} 1.4u {vdd*0.7} 1.41u {vdd*0.705}
++ 1.42u {vdd*0.71} 1.43u {vdd*0.715} 1.44u {vdd*0.72} 1.45u {vdd*0.725} 1.46u {vdd*0.73}
++ 1.47u {vdd*0.735} 1.48u {vdd*0.74} 1.49u {vdd*0.745} 1.5u {vdd*0.75} 1.51u {vdd*0.755}
++ 1.52u {vdd*0.76} 1.53u {vdd*0.765} 1.54u {vdd*0.77} 1.55u {vdd*0.775} 1.56u {vdd*0.78}
++ 1.57u {vdd*0.785} 1.58u {vdd*0.79} 1.59u {vdd*0.795} 1.6u {vdd*0.8} 1.61u {vdd*0.805}
++ 1.62u {vdd*0.81} 1.63u {vdd*0.815} 1.64u {vdd*0.82} 1.65u {vdd*0.825} 1.66u {vdd*0.83}
++ 1.67u {vdd*0.835} 1.68u {vdd*0.84} 1.69u {vdd*0.845} 1.7u {vdd*0.85} 1.71u {vdd*0.855}
++ 1.72u {vdd*0.86} 1.73u {vdd*0.865} 1.74u {vdd*0.87} 1.75u {vdd*0.875} 1.76u {vdd*0.88}
++ 1.77u {vdd*0.885} 1.78u {vdd*0.89} 1.79u {vdd*0.895} 1.8u {vdd*0.9} 1.81u {vdd*0.905}
++ 1.82u {vdd*0.91} 1.83u {vdd*0.915} 1.84u {vdd*0.92} 1.85u {vdd*0.925} 1.86u {vdd*0.93}
++ 1.87u {vdd*0.935} 1.88u {vdd*0.94} 1.89u {vdd*0.945} 1.9u {vdd*0.95} 1.91u {vdd*0.955}
++ 1.92u {vdd*0.96} 1.93u {vdd*0.965} 1.94u {vdd*0.97} 1.95u {vdd*0.975} 1.96u {vdd*0.98}
++ 1.97u {vdd*0.985} 1.98u {vdd*0.99} 1.99u {vdd*0.995} 2u {vdd*1})
 rdda vdda_source vdda 2
-vddd vddd_source 0 pwl(0 0 1u {vddd})
+vddd vddd_source 0 pwl(
++ 0u {vddd*0} 0.01u {vddd*0.01} 0.02u {vddd*0.02} 0.03u {vddd*0.03} 0.04u {vddd*0.04} 0.05u {vddd*0.05}
++ 0.06u {vddd*0.06} 0.07u {vddd*0.07} 0.08u {vddd*0.08} 0.09u {vddd*0.09} 0.1u {vddd*0.1}
++ 0.11u {vddd*0.11} 0.12u {vddd*0.12} 0.13u {vddd*0.13} 0.14u {vddd*0.14} 0.15u {vddd*0.15}
++ 0.16u {vddd*0.16} 0.17u {vddd*0.17} 0.18u {vddd*0.18} 0.19u {vddd*0.19} 0.2u {vddd*0.2}
++ 0.21u {vddd*0.21} 0.22u {vddd*0.22} 0.23u {vddd*0.23} 0.24u {vddd*0.24} 0.25u {vddd*0.25}
++ 0.26u {vddd*0.26} 0.27u {vddd*0.27} 0.28u {vddd*0.28} 0.29u {vddd*0.29} 0.3u {vddd*0.3}
++ 0.31u {vddd*0.31} 0.32u {vddd*0.32} 0.33u {vddd*0.33} 0.34u {vddd*0.34} 0.35u {vddd*0.35}
++ 0.36u {vddd*0.36} 0.37u {vddd*0.37} 0.38u {vddd*0.38} 0.39u {vddd*0.39} 0.4u {vddd*0.4}
++ 0.41u {vddd*0.41} 0.42u {vddd*0.42} 0.43u {vddd*0.43} 0.44u {vddd*0.44} 0.45u {vddd*0.45}
++ 0.46u {vddd*0.46} 0.47u {vddd*0.47} 0.48u {vddd*0.48} 0.49u {vddd*0.49} 0.5u {vddd*0.5}
++ 0.51u {vddd*0.51} 0.52u {vddd*0.52} 0.53u {vddd*0.53} 0.54u {vddd*0.54} 0.55u {vddd*0.55}
++ 0.56u {vddd*0.56} 0.57u {vddd*0.57} 0.58u {vddd*0.58} 0.59u {vddd*0.59} 0.6u {vddd*0.6}
++ 0.61u {vddd*0.61} 0.62u {vddd*0.62} 0.63u {vddd*0.63} 0.64u {vddd*0.64} 0.65u {vddd*0.65}
++ 0.66u {vddd*0.66} 0.67u {vddd*0.67} 0.68u {vddd*0.68} 0.69u {vddd*0.69} 0.7u {vddd*0.7}
++ 0.71u {vddd*0.71} 0.72u {vddd*0.72} 0.73u {vddd*0.73} 0.74u {vddd*0.74} 0.75u {vddd*0.75}
++ 0.76u {vddd*0.76} 0.77u {vddd*0.77} 0.78u {vddd*0.78} 0.79u {vddd*0.79} 0.8u {vddd*0.8}
++ 0.81u {vddd*0.81} 0.82u {vddd*0.82} 0.83u {vddd*0.83} 0.84u {vddd*0.84} 0.85u {vddd*0.85}
++ 0.86u {vddd*0.86} 0.87u {vddd*0.87} 0.88u {vddd*0.88} 0.89u {vddd*0.89} 0.9u {vddd*0.9}
++ 0.91u {vddd*0.91} 0.92u {vddd*0.92} 0.93u {vddd*0.93} 0.94u {vddd*0.94} 0.95u {vddd*0.95}
++ 0.96u {vddd*0.96} 0.97u {vddd*0.97} 0.98u {vddd*0.98} 0.99u {vddd*0.99} 1u {vddd*1})
 rddd vddd_source vddd 2
 
 * BENCH PINS

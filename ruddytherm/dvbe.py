@@ -83,8 +83,8 @@ def wakeup(wave, release_signal="pin", tolerance=1e-3):
     after = times > release
     times, dvbe = times[after], dvbe[after]
     states = [tuple(row) + (bool(flag),) for row, flag in zip(directions[after], swap[after])]
-    if len(dvbe) < 2 * ROTATION:
-        raise MeasurementError(f"{len(dvbe)} cycles after the release, fewer than the two rotations that a final value needs")
+    if len(dvbe) <= ROTATION:
+        raise MeasurementError(f"{len(dvbe)} cycles after the release, no more than the one rotation that gives the final values")
     _check_sign(dvbe[-ROTATION:])
     if len(set(states[-ROTATION:])) != ROTATION:
         raise MeasurementError(f"the last {ROTATION} cycles hold {len(set(states[-ROTATION:]))} distinct states, not a rotation")

@@ -183,6 +183,29 @@ def test_wakeup_time_of_a_known_settling(tmp_path):
     assert 40 < measured < 60
 
 
+def rotating(cycles, release):
+    time, phi1 = phases(cycles)
+    cycle, state = states(time)
+    qa, qb, swap = pair(time, np.full(cycles, 42e-3))
+    unit = state % 6
+    directions = {f"dir{index}": np.where((unit == index) ^ (state >= 6), HIGH, 0.0) for index in range(6)}
+    pin = np.where(time < release, 1.2, 0.0)
+    return {"qa": qa, "qb": qb, "swap": swap, "phi1": phi1, "pin": pin, **directions}, time
+
+
+def test_wakeup_with_one_rotation_after_settling(tmp_path):
+    columns, time = rotating(15, 5e-6)
+    wave = dvbe.read(write(tmp_path / "w.txt", time, columns))
+    assert dvbe.wakeup(wave) == pytest.approx(10.0, abs=0.01)
+
+
+def test_wakeup_needs_more_than_one_rotation(tmp_path):
+    columns, time = rotating(12, 1e-6)
+    wave = dvbe.read(write(tmp_path / "w.txt", time, columns))
+    with pytest.raises(dvbe.MeasurementError, match="no more than the one rotation"):
+        dvbe.wakeup(wave)
+
+
 def test_wakeup_needs_direction_lines(tmp_path):
     time, phi1 = phases(30)
     qa, qb, swap = pair(time, np.full(30, 42e-3))

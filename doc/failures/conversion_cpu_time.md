@@ -1,13 +1,48 @@
-# Whole-circuit conversion far over its CPU budget
+# Whole-circuit conversion over its CPU budget
 
-Run: `signoff sim` of the conversion deck cut to 150 us (power-up, wake-up and about ten
-modulator cycles) at tt, schematic, one thread: 1290 CPU-s, 40,320 time points. A 240-cycle
-conversion (2460 us) extrapolates to about 350 CPU-min against the plan's 20 CPU-min a corner.
-With ngspice's trtol restored to 7 for the XSPICE devices (`set xtrtol=7`) the same run took
-1064 CPU-s (28,176 points); with a 50 ns maximum step, or reltol 1e-3, the run stopped at the
-supply ramp with "Timestep too small" in a front-end npn13G2.
+The first cut of the conversion deck cut to 150 us took 1290 CPU-s at tt, which extrapolates to
+about 350 CPU-min for a 240-cycle conversion against a ceiling of 35 CPU-min a corner.
 
-Cause: not yet found. About 30 ms per time point for some 430 devices points at the device
-evaluations (PSP, VBIC with self-heating and the r3_cmc resistors) rather than at the step count.
+## Cuts on the 75 us cut
 
-Fix: open. The density row stays pending until a full conversion runs inside its minutes.
+Each row is the conversion deck cut to 75 us (power-up, wake-up and five converting cycles) at
+tt, schematic, one thread, with the settings of the row above plus the change named. The runs
+shared the machine with two to ten other simulations, so the CPU seconds are only a guide. The
+points and iterations do not depend on the load.
+
+| change | CPU-s | accepted points | rejected points | iterations | result |
+|---|---|---|---|---|---|
+| first cut: gear, reltol 1e-4, `tran 10n` (step cap 10 ns) | 244 | 19,640 | 5,084 | 73,757 | runs |
+| supply ramps with a breakpoint every 2 ns, step cap 100 ns | 229 | 17,648 | 5,007 | 70,331 | runs |
+| `set xtrtol=7` | 149 | 11,772 | 2,566 | 46,012 | runs |
+| breakpoints every 10 ns instead of 2 ns | 126 | 8,336 | 2,595 | 38,559 | runs, kept |
+| KLU | 143 to 175 | 8,329 | 2,607 | 38,504 | runs, no gain seen under load |
+| vntol 1e-5, abstol 1e-11 | 189 | 8,319 | 2,589 | 36,864 | runs, no gain in points |
+| dac_bridge edges 1 ns instead of 0.2 ns | 406 | 8,272 | 2,652 | 38,962 | runs, same points |
+| 20 fF of route on each sequencer output | 389 | 8,467 | 2,688 | 39,001 | runs, same points |
+| reltol 2e-4 | | | | | stops at 11.28 us |
+| reltol 3e-4 | | | | | stops at 16.28 us |
+| reltol 1e-3 | | | | | stops at 5.34 us |
+| reltol 1e-3 with a 20 ns step cap and KLU | | | | | stops at 5.35 us |
+| reltol 1e-3 with cshunt 1 fF | | | | | stops at 5.20 us |
+| xtrtol 20 | | | | | stops at 21.28 us |
+| chgtol 1e-13 | | | | | stops at 5.34 us |
+| trap instead of gear | | | | | stops at 11.28 us |
+
+Why no looser setting survives is in the start-up note.
+
+## Where the time goes
+
+A converting cycle costs about 1,100 accepted points. Nearly all of them sit in four bursts, at
+the clock edges where the sequencer's outputs change (ph rising and falling, the strobe, and the
+selects in the middle of slot 1). In each burst the smallest steps are 2.5 ps to 3 ps, spent on
+the edges of the logic buffers and level shifters and on the clock generator's delayed phases
+20 ns to 35 ns later. Between bursts the step sits at the 100 ns cap. Slower bridge edges and
+route capacitance on the sequencer outputs left the count unchanged.
+
+## Status
+
+The deck runs at gear, reltol 1e-4, `tran 100n`, `set xtrtol=7`, with 10 ns breakpoints on the
+supply ramps. The measured CPU time of the full conversion at each corner is in the README. It is
+over the 35 CPU-min ceiling, and the conversion rows stay in `signoff/pending` with that figure
+until the edge bursts are cut.
