@@ -2,15 +2,16 @@
 *
 * The modulator's netlist is built here from its blocks, as in rt_modulator, so that each loop
 * can be opened. Each loop is opened at a gate: a 1 GH inductor carries the operating point across
-* the break and a 1 F capacitor injects the test signal on the driven side, while a replica of the
+* the break and a 1 uF capacitor injects the test signal on the driven side, while a replica of the
 * gates that the break removed loads the returning side. The phases are held as static levels, one
 * analysis for each phase and bitstream value, and the worst margin of each kind is printed.
 *
 *   dm: T = -(v(sc side p) - v(sc side n)) / (v(OTA in p) - v(OTA in n)), opened at the OTA inputs
 *   cm: T = -v(cmfb) / v(cmgate), opened between the CMFB sense output and the folding sinks
 *
-* A floating summing node and a floating CMFB node get their operating point through 1 GOhm
-* helpers, whose corners lie below 2 kHz, far under the crossing frequencies.
+* A floating summing node and a floating CMFB node get their operating point through 1 GH inductors,
+* exact at DC and open over the swept band. With 1 GOhm resistors in their place, neither Newton nor
+* gmin or source stepping found an operating point.
 
 .include spice/rt_bias.spice
 .include spice/rt_frontend.spice
@@ -21,6 +22,10 @@
 
 * ph1 = 1 holds phase 1, 0 holds phase 2; bsv is the bitstream; a1, a2, c1, c2 pick the loop
 .param ph1=1 bsv=0 a1=0 a2=0 c1=0 c2=0
+
+* The operating point starts with gmin stepping. A plain Newton start leaves a NaN in the solution,
+* after which one state failed at fast_hot and each operating point took 20 CPU-s at slow_cold.
+.option noopiter
 
 * SUPPLIES
 vdda vdda_s 0 {vdd}
@@ -93,6 +98,9 @@ xota2 vdda 0 ai2p ai2n y2p y2n ib_ota2 vcm phi1 phi1_b phi2 phi2_b cmfb2 cmg2 rt
 * COMPARATOR, the load of integrator 2
 xcmp vdda vddd 0 y2p y2n strobe strobe_b ib_cmp cmp rt_comparator
 xcmpload cmp_buffered cmp vddd 0 sg13g2_buf_1
+* The SR latch holds the last decision, which is the bench's to choose. An inductor holds q at its
+* power-up level, 0 V, because gmin stepping drops a nodeset and leaves the latch on its saddle point.
+lhold xcmp.q 0 1g
 
 * WIRES, as in rt_modulator
 xcw1 y1p 0 cparasitic c=8f
@@ -101,16 +109,18 @@ xcw3 y2p 0 cparasitic c=6f
 xcw4 y2n 0 cparasitic c=6f
 
 * DIFFERENTIAL BREAKS AT THE OTA INPUTS
+* Keep the injection capacitors near 1 uF. With 1 F the admittances span so many decades that the
+* AC solution of a common-mode loop turned to noise above 100 kHz.
 l1p oinp1 ai1p 1g
 l1n oinn1 ai1n 1g
-c1p ai1p s1p 1
-c1n ai1n s1n 1
+c1p ai1p s1p 1u
+c1n ai1n s1n 1u
 vs1p s1p 0 dc 0 ac {a1}
 vs1n s1n 0 dc 0 ac {a1} 180
 l2p oinp2 ai2p 1g
 l2n oinn2 ai2n 1g
-c2p ai2p s2p 1
-c2n ai2n s2n 1
+c2p ai2p s2p 1u
+c2n ai2n s2n 1u
 vs2p s2p 0 dc 0 ac {a2}
 vs2n s2n 0 dc 0 ac {a2} 180
 * replica input transistors on the switched-capacitor side, biased as the real pair
@@ -125,17 +135,17 @@ brf2n rf2n 0 v=v(xota2.foldn)
 xrp2p rf2p oinp2 rt2 rt2 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrp2n rf2n oinn2 rt2 rt2 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * operating point of the summing nodes: each OTA input follows the output it feeds back from
-rh1p oinp1 ooutp1 1g
-rh1n oinn1 ooutn1 1g
-rh2p oinp2 y2p 1g
-rh2n oinn2 y2n 1g
+lh1p oinp1 ooutp1 1g
+lh1n oinn1 ooutn1 1g
+lh2p oinp2 y2p 1g
+lh2n oinn2 y2n 1g
 
 * COMMON-MODE BREAKS BETWEEN CMFB AND THE SINK GATES
 lc1 cmfb1 cmg1 1g
-cc1 cmg1 sc1 1
+cc1 cmg1 sc1 1u
 vsc1 sc1 0 dc 0 ac {c1}
 lc2 cmfb2 cmg2 1g
-cc2 cmg2 sc2 1
+cc2 cmg2 sc2 1u
 vsc2 sc2 0 dc 0 ac {c2}
 * replica sink gates on the sense side, four units as in rt_ota
 xrn1a rf1p cmfb1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -149,9 +159,9 @@ xrn2d rf2n cmfb2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * operating point of the CMFB node: the sink reference plus the output common-mode error,
 * which is where the switched-capacitor loop holds it
 bh1 h1 0 v=v(xota1.vbnr) + (v(ooutp1) + v(ooutn1)) / 2 - v(vcm)
-rhc1 h1 cmfb1 1g
+lhc1 h1 cmfb1 1g
 bh2 h2 0 v=v(xota2.vbnr) + (v(y2p) + v(y2n)) / 2 - v(vcm)
-rhc2 h2 cmfb2 1g
+lhc2 h2 cmfb2 1g
 
 .control
 set num_threads=1
@@ -190,6 +200,7 @@ foreach state 1 2 3
     if $loop eq 4
       alterparam c2 = 1
     end
+    destroy all
     reset
     ac dec 20 100 1g
     if $loop eq 1

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it. The table keeps each
-finding, its fix, and the test or run that now covers it. A second reading of the plan added the cases S1 to S3.
+finding, its fix, and the test or run that now covers it. A second reading of the plan added the cases S1 to S3, and
+the review of the first landing with the revised plan added L1 to L12.
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +25,15 @@ finding, its fix, and the test or run that now covers it. A second reading of th
        ΔVBE by 13%.
      - blocks accuracy rows
      - Every select is registered on the falling clock edge in the middle of slot 1.
-     - ``conversion`` prints ``select_margin_us``, held to at least 1 us by a goal at every corner.
+     - ``conversion`` prints ``select_margin_us`` (3.75 us at tt on a conversion cut to four cycles with a sequencer
+       built for four). Its goal of at least 1 us
+       at every corner comes with the first conversion that runs to its end.
    * - R3
      - bs could not reach the switches before φ2 without adding a cycle of loop delay or racing φ2.
      - blocks the conversion rows
      - cmp is registered on the falling edge in the middle of slot 1, 1.25 us ahead of φ2.
-     - ``conversion`` prints ``bs_lead_ns``, held to at least 200 ns by a goal at every corner.
+     - ``conversion`` prints ``bs_lead_ns`` (1,279 ns on the same four-cycle run). Its goal of at least 200 ns
+       at every corner comes with the first conversion that runs to its end.
    * - R4
      - ρ at 27 °C is about 0.42, not 0.39, because the kit's npn13G2 has NF = 1.018 and an emitter resistance.
      - costs margin
@@ -80,7 +84,8 @@ finding, its fix, and the test or run that now covers it. A second reading of th
    * - R13
      - Each ΔVBE packet pushes charge from the 5 uA node into the 1 uA node, about 0.2% of ΔVBE with Cu = 50 fF.
      - blocks ``dvbe_rotation_error``
-     - Cu is 25 fF and the two halves exchange roles every cycle.
+     - Cu is 25 fF and the two halves exchange roles every cycle. The estimate is withdrawn by L9, and Cu returns to
+       50 fF with the corners.
      - ``dvbe_rotation_error``, whose bench is loaded by the real ``rt_sc1``.
    * - S1
      - A power-down that no clock edge samples (clk stopped, or a short pulse) left the sequencer mid-conversion while
@@ -100,3 +105,77 @@ finding, its fix, and the test or run that now covers it. A second reading of th
      - Temperature is T(count / W), with the trim taking effect through the pins. (count − trim) / W stays the
        untrimmed density of the benches.
      - The model's temperature-error run applies the trim through the pins (not built yet).
+   * - L1
+     - A 240-cycle conversion cost about 350 CPU-min a corner, so conversion, wakeup and current timed out.
+     - blocks every whole-circuit row
+     - Breakpoints every 10 ns on the supply ramps, the step cap from the second argument of ``tran`` raised from
+       10 ns to 100 ns, and ngspice's own truncation tolerance restored for the analog devices. Tolerances stay at
+       gear and reltol 1e-4 (L2).
+     - The conversion's CPU time at each corner in the README, the cut-by-cut table in
+       ``doc/failures/conversion_cpu_time.md`` and the fast-against-accurate comparison in
+       ``doc/conversion_settings.md``. Still over its ceiling, listed in ``signoff/pending``.
+   * - L2
+     - Every loosened tolerance stopped in a front-end npn13G2, on the supply ramp and in the operating point.
+     - blocks L1
+     - The cause is numerical. ngspice restarts the OSDI devices from a diverged Newton iterate and PSP103 has no
+       voltage limiting, so one divergent trial step at a fast event is never recovered. The ramps get breakpoints and
+       the tolerances stay at gear and reltol 1e-4. That carries the 275 us cut, wakeup and current at tt, but the
+       full conversion at tt still stopped at 1.344 ms.
+     - ``doc/failures/whole_circuit_start_up.md``. No looser setting survived the 75 us cut. The conversion rows stay
+       in ``signoff/pending``.
+   * - L3
+     - After the trim-point terms were counted, the budget no longer closed at the crossed passive corner.
+     - costs margin
+     - Budget split into locked and crossed corners (±1.3 °C and ±2.0 °C).
+     - ``temperature_error`` on the model and the crossed-passive rows (not built yet, listed in ``signoff/pending``).
+   * - L4
+     - A conversion ceiling of 60 CPU-min a corner put CI near 94 minutes before installs.
+     - risks the CI limit
+     - Ceiling of 35 CPU-min a corner. No fault is aimed at a conversion row.
+     - CI wall time in the README at each landing.
+   * - L5
+     - The element-matching line of ±0.25 °C sits far below the estimate for the specified order.
+     - blocks ±2.0 °C in silicon
+     - A third order, a new permutation of the twelve states in each rotation. The model with mismatch decides.
+     - The model with 30 mismatch samples for each order (not built yet, listed as ``bitstream_order``).
+   * - L6
+     - With a wake-up count of 4 the first integrating cycle started 45 us after pd fell.
+     - blocks ``wakeup`` under the stricter reading
+     - Wake-up count 2 by default.
+     - ``wakeup`` prints ``first_cycle_us``, the end of the first integrating cycle after the release.
+   * - L7
+     - The planted fault meant to move a model figure stayed inside both density windows, or reran three conversions.
+     - fault not caught, or CI over its limit
+     - Aim it at ``temperature_error`` with a slip that no rotation averages, such as a VBE unit 1.5 times too large.
+     - The fault entry, with the model (listed as ``fault_circuit_model``).
+   * - L8
+     - The VDDD-absent case was to run on a bench that has no VDDD.
+     - check that cannot fail
+     - Run the current deck with VDDD held at 0 V against the power-down limit.
+     - The crossings record (listed as ``current_vddd_off``).
+   * - L9
+     - Cu had been halved against a sampling disturbance that settles 120 time constants before the sample, which
+       raised the kT/C noise past its budget.
+     - costs margin
+     - Cu back to 50 fF, trim from the mean of eight conversions, noise line 0.15 °C at 3σ.
+     - ``dvbe_rotation_error`` with the real ``rt_sc1`` load at 50 fF, with the corners (listed as ``unit_cap_50ff``).
+   * - L10
+     - Latches without a defined state while VDDA ramps were suspected of making the NaN of L2.
+     - blocks L1
+     - Tested and ruled out. Power-up bias on every level shifter, a pd input on the steering latches with clamps on
+       qa and qb, and a power-up bias on the comparator's SR latch left the stop unchanged.
+     - ``doc/failures/whole_circuit_start_up.md``.
+   * - L11
+     - The npn13G2 self-heating was sampled 1.25 us after each swap, so a single state read a thermal artefact.
+     - misleads a reported figure
+     - Each reference level is held 30 us. In ngspice 45 the npn13G2 thermal node moves VBE by under 1 uV on a step
+       from 1 to 5 uA, so the longer hold reads the same as 10 us there.
+     - ``dvbe_state_error``, with the twelve states of a sample without mismatch within 10 nV of each other.
+   * - L12
+     - The comparator's SR latch had no defined state with the strobe held low.
+     - blocks the loop margins
+     - The hold pull-down of q_b is eight times weaker than that of q, so a supply ramp from 0 V leaves q low. The
+       loop bench's operating point failed for another reason, its 1 GOhm helpers on the summing and CMFB nodes, which
+       are now 1 GH inductors, and the bench holds the latch's stored decision.
+     - ``ota_loop`` at every corner (81.0°, 80.8° and 80.9° differential, 79.7°, 79.4° and 80.0° common-mode at tt,
+       slow_cold and fast_hot, schematic, ``make sim BENCH=ota_loop``).

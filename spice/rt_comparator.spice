@@ -47,7 +47,9 @@ XMS4 q q_b vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1
 XMS5 s2 la vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS6 q_b q s2 vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS7 q_b la vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS8 q_b q vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The hold pull-down of q_b is eight times weaker than that of q, so a supply ramp from 0 V
+* always leaves q low. Less skew than this lets mismatch pick the state on slow ramps at slow_cold.
+XMS8 q_b q vss vss sg13_hv_nmos w=0.3u l=3.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * DOWN-SHIFT TO VDDD
 * pull-downs with vdda gates

@@ -40,9 +40,20 @@ the edges of the logic buffers and level shifters and on the clock generator's d
 20 ns to 35 ns later. Between bursts the step sits at the 100 ns cap. Slower bridge edges and
 route capacitance on the sequencer outputs left the count unchanged.
 
+## Full conversion at tt
+
+`signoff sim signoff/ruddytherm.toml conversion --corner tt` with these settings ran for 3,959 s
+(about 61 CPU-min beside three to nine other simulations) and then stopped at 1.344 ms, in the
+131st converting cycle, with "Timestep too small" in a front-end npn13G2. The stop came 10 ns
+after the clock edge that raises the strobe, when the comparator decides. It has the signature of
+the divergence in the start-up note, at another fast event. Which nodes diverged there was not
+traced, since reaching that point takes an hour. At about 27 CPU-s a cycle, a whole
+conversion would take about 110 CPU-min, three times the 35 CPU-min ceiling.
+
 ## Status
 
 The deck runs at gear, reltol 1e-4, `tran 100n`, `set xtrtol=7`, with 10 ns breakpoints on the
-supply ramps. The measured CPU time of the full conversion at each corner is in the README. It is
-over the 35 CPU-min ceiling, and the conversion rows stay in `signoff/pending` with that figure
-until the edge bursts are cut.
+supply ramps. No full conversion has run to its end. The conversion keeps its 40 minutes in the
+sign-off, so that CI is not held up by it, and its rows stay in `signoff/pending` with these
+figures until the edge bursts are cut and the comparator's decision runs without a divergent
+step.
