@@ -68,7 +68,7 @@ the review of the first landing with the revised plan added L1 to L12.
    * - R10
      - A fixed 40 us wait put the first sample at 57.5 us.
      - blocks ``wakeup``
-     - Phases run from pd release with the integrators in reset. The wake-up count is a parameter (4).
+     - Phases run from pd release with the integrators in reset. The wake-up count is a parameter, 2 by default (L6).
      - ``wakeup`` at every corner, from pd release.
    * - R11
      - Power-down stopped the bias but not the clocked path, and a registered analog pd would not act with clk stopped.

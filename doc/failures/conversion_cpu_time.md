@@ -50,6 +50,14 @@ the divergence in the start-up note, at another fast event. Which nodes diverged
 traced, since reaching that point takes an hour. At about 27 CPU-s a cycle, a whole
 conversion would take about 110 CPU-min, three times the 35 CPU-min ceiling.
 
+## Full conversion at every corner
+
+In the sign-off run of `bash .ci/run` on a clean clone, the conversion ran into its 40 minutes at
+tt and slow_cold, and stopped with "Timestep too small" at 273.8 us at fast_hot, naming the
+internal node `xdut.xlpd.q` of the pd level shifter. The stops fall at different events at
+different corners (a comparator decision at tt, the pd level shifter at fast_hot), so they come
+from the settings and the simulator, not from one block.
+
 ## Status
 
 The deck runs at gear, reltol 1e-4, `tran 100n`, `set xtrtol=7`, with 10 ns breakpoints on the
