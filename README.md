@@ -13,12 +13,13 @@ ones-density.
 
 ## Status
 
-Every analog block exists as transistors and every block bench runs at all three corners. The
-wake-up, the supply currents, the loop margins of both integrators and the front end's rotation
-error are measured on the whole circuit or with their real loads, and meet their rows where
-they are measured. No 240-cycle conversion has run to its end yet. At tt it stops after 131
-cycles at a comparator decision, where the simulator cannot recover from a diverged Newton step
-(`doc/failures/whole_circuit_start_up.md`), and at about 27 CPU-s a cycle it would cost about
+Every analog block exists as transistors. The benches that carry rows run at all three corners
+in the sign-off. The wake-up, the supply currents, the loop margins of both integrators, the bias
+start-up and the front end's rotation error are measured on the whole circuit or with their real
+loads, and meet their rows at every corner they name (the 20 us stretch row of the wake-up is
+missed at slow_cold). No 240-cycle conversion has run to its end yet. At tt it stopped after 131
+cycles, 10 ns after a strobe edge, with the "Timestep too small" that the start-up note traces to
+the simulator (`doc/failures/whole_circuit_start_up.md`), and at about 27 CPU-s a cycle it would cost about
 110 CPU-min against a ceiling of 35 (`doc/failures/conversion_cpu_time.md`). So no ones-density
 has been measured. What is unmet or not built is listed, with its reason, in `signoff/pending`.
 
