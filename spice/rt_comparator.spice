@@ -61,4 +61,19 @@ XMD4 y y_b vddd vddd sg13_lv_pmos w=0.3u l=0.26u as=0.102p ad=0.102p ps=1.28u pd
 * output inverter, logic drive
 XMO1 out y_b vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMO2 out y_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* WIRE LOADS
+* Each latch node carries its estimated route to the next stage. Below about 5 fF the latch's
+* regeneration outran the solver's step in long transients, and the run stopped.
+XCW1 tl vss cparasitic c=5f
+XCW2 p1 vss cparasitic c=5f
+XCW3 p2 vss cparasitic c=5f
+XCW4 la vss cparasitic c=5f
+XCW5 lb vss cparasitic c=5f
+XCW6 s1 vss cparasitic c=5f
+XCW7 s2 vss cparasitic c=5f
+XCW8 q vss cparasitic c=5f
+XCW9 q_b vss cparasitic c=5f
+XCW10 y vss cparasitic c=5f
+XCW11 y_b vss cparasitic c=5f
 .ends rt_comparator

@@ -51,7 +51,7 @@ Block figures measured outside the sign-off, schematic, each with `make sim BENC
 
 | figure | value | corner | bench |
 |---|---|---|---|
-| comparator delay, 0.1 mV input, level shifter included | 1.35 ns (1.66 ns at slow_cold, 1.22 ns at fast_hot) | tt | comparator |
+| comparator delay, 0.1 mV input, level shifter included | 2.14 ns (2.76 ns at slow_cold, 1.85 ns at fast_hot) | tt | comparator |
 | clock non-overlap | 22.2 ns | tt, earlier landing | clockgen |
 | level shifter rise | 1.66 ns (set variant 2.5 ns) | tt, earlier landing | levelup |
 | rt_sc1 packets, ΔVBE and VBE | +25.34 fC, −34.07 fC | tt, earlier landing | sc1_packet |

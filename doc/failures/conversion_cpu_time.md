@@ -58,6 +58,26 @@ internal node `xdut.xlpd.q` of the pd level shifter. The stops fall at different
 different corners (a comparator decision at tt, the pd level shifter at fast_hot), so they come
 from the settings and the simulator, not from one block.
 
+## The comparator's latch
+
+We traced the fast_hot stop with the same logging shim as in the start-up note. The first
+iterates that ran away were in the comparator's dynamic latch (`p1` at 21 V, `la` and `lb`
+beyond ±27 V), at the clock edge that raises the strobe, so both stops came at a comparator
+decision. The comparator alone, with its strobe level shifter and the bitstream register, driven
+for 200 cycles by seeded inputs from 1 uV to 100 mV at the conversion's settings, reproduced it:
+
+| latch nodes | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| no wire load | stops at 112.5 us | stops at 1.09 ms | 200 cycles |
+| 2 fF each | stops at 312.5 us | | |
+| 5 fF each | 200 cycles | 200 cycles | 200 cycles |
+| 10 fF each | 200 cycles | 200 cycles | 200 cycles |
+
+The latch, SR latch and down-shift nodes had no wire load at all, so each now carries an
+estimated 5 fF. The decision delay of the comparator bench rose from 1.35 ns to 2.14 ns at tt
+(2.76 ns at slow_cold, 1.85 ns at fast_hot), with 0.1 mV still resolved and no wrong decision.
+The whole conversion has not been run again since, so whether it now runs to its end is open.
+
 ## Status
 
 The deck runs at gear, reltol 1e-4, `tran 100n`, `set xtrtol=7`, with 10 ns breakpoints on the
