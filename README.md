@@ -35,7 +35,7 @@ this version's circuits and benches, on the schematic (logs in build/signoff/rud
 | bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 1.82 us | 1.99 us | 1.67 us | bias_startup |
 | wake-up, pd release to the first cycle with ΔVBE within 0.1% | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
 | end of the first integrating cycle after pd release | | 36.26 us | 36.26 us | 36.26 us | wakeup |
-| analog supply current while converting | at most 100 uA, at tt | 30.89 uA | | 42.40 uA (3.6 V) | current |
+| analog supply current while converting | at most 100 uA, at tt | 30.89 uA | | 42.41 uA (3.6 V) | current |
 | analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | 0.005 uA | | 0.023 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 81.0° | 80.8° | 80.9° | ota_loop |
 | common-mode loop margin, worst OTA, phase and bitstream | at least 45° | 79.7° | 79.4° | 80.0° | ota_loop |
@@ -44,7 +44,7 @@ this version's circuits and benches, on the schematic (logs in build/signoff/rud
 | sinc2 ones-density of a 240-cycle conversion | 0.38 to 0.47 at tt, 0.25 to 0.60 | not measured | not measured | not measured | conversion |
 
 The conversion ran into its 40 minutes at tt and slow_cold, and stopped with "Timestep too
-small" at 273.8 us at fast_hot. The sign-off run took 43 minutes of wall time on 8 cores, and
+small" at 273.8 us at fast_hot. The sign-off run took 40 minutes of wall time on 8 cores, and
 ended in SIGNOFF OPEN with 7 of its 16 rows met and the rest on the pending list.
 
 Block figures measured outside the sign-off, schematic, each with `make sim BENCH=<bench>`:

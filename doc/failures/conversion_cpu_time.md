@@ -54,19 +54,19 @@ conversion would take about 110 CPU-min, three times the 35 CPU-min ceiling.
 
 In the sign-off run of `bash .ci/run` on a clean clone, the conversion ran into its 40 minutes at
 tt and slow_cold, and stopped with "Timestep too small" at 273.8 us at fast_hot, naming the
-internal node `xdut.xlpd.q` of the pd level shifter. The stops fall at different events at
-different corners (a comparator decision at tt, the pd level shifter at fast_hot), so they come
-from the settings and the simulator, not from one block.
+internal node `xdut.xlpd.q` of the pd level shifter. Both stops came at a clock edge that raises
+the strobe, in different cycles, and named different nodes.
 
 ## The comparator's latch
 
-We traced the fast_hot stop with the same logging shim as in the start-up note. The first
-iterates that ran away were in the comparator's dynamic latch (`p1` at 21 V, `la` and `lb`
-beyond ±27 V), at the clock edge that raises the strobe, so both stops came at a comparator
-decision. The comparator alone, with its strobe level shifter and the bitstream register, driven
-for 200 cycles by seeded inputs from 1 uV to 100 mV at the conversion's settings, reproduced it:
+We traced the fast_hot stop with the same logging shim as in the start-up note. In the first
+iterate that ran away, at the clock edge that raises the strobe, nodes of the comparator's dynamic
+latch (`p1` at 21 V, `la` and `lb` beyond ±27 V) and of the strobe level shifter went wild
+together, so the trace does not tell which block started it. The comparator alone, with its strobe
+level shifter and the bitstream register, driven for 200 cycles by seeded inputs from 1 uV to
+100 mV at the conversion's settings, stopped as well:
 
-| latch nodes | tt | slow_cold | fast_hot |
+| comparator latch nodes | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | no wire load | stops at 112.5 us | stops at 1.09 ms | 200 cycles |
 | 2 fF each | stops at 312.5 us | | |
@@ -76,7 +76,11 @@ for 200 cycles by seeded inputs from 1 uV to 100 mV at the conversion's settings
 The latch, SR latch and down-shift nodes had no wire load at all, so each now carries an
 estimated 5 fF. The decision delay of the comparator bench rose from 1.35 ns to 2.14 ns at tt
 (2.76 ns at slow_cold, 1.85 ns at fast_hot), with 0.1 mV still resolved and no wrong decision.
-The whole conversion has not been run again since, so whether it now runs to its end is open.
+The sign-off run after this change still stopped at fast_hot at the same 273.8 us, naming the
+same node, so that stop has another cause. The level shifters' internal nodes carry no wire load
+either. The same fast_hot deck, with 5 fF added in a scratch copy on `in_b`, `q`, `qb`, `q_n` and
+`qb_n` of every level shifter, ran past 300 us without a stop. The design does not carry that
+change yet, and whether it lets the conversion run to its end was not tried.
 
 ## Status
 
