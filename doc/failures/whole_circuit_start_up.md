@@ -31,7 +31,7 @@ start at three ordinary events:
 The undefined latches named by the design review (L10) were tested first. Set-type power-up bias
 on every plain level shifter, a pd input on the six steering latches with clamps on qa and qb, and
 a power-up bias on the comparator's SR latch left the stop unchanged, at the same time point (0.296 us on
-the old 2 us ramp) and after 2,908 iterations against 2,910. Their earlier bisection pointed at them because removing a
+the old 2 us ramp) and after 2,908 iterations against 2,910. The review's bisection pointed at them because removing a
 block changes the sequence of time steps, not because a latch made the NaN.
 
 ## Fix
