@@ -63,8 +63,8 @@ XMO1 out y_b vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XMO2 out y_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRE LOADS
-* Each latch node carries its estimated route to the next stage. Below about 5 fF the latch's
-* regeneration outran the solver's step in long transients, and the run stopped.
+* Each latch node carries its estimated route to the next stage. With 2 fF or none, a 200-cycle
+* transient of the comparator alone stopped as the latch's regeneration outran the solver's step.
 XCW1 tl vss cparasitic c=5f
 XCW2 p1 vss cparasitic c=5f
 XCW3 p2 vss cparasitic c=5f
