@@ -1,4 +1,5 @@
 CONFIG   := signoff/ruddytherm.toml
+LONG     := benches/long.toml
 CORNER   ?= tt
 COSIM    := build/cosim/rt_sequencer_cosim.so
 RTL      := rtl/rt_sequencer.sv rtl/rt_sequencer_cosim.sv
@@ -23,9 +24,9 @@ $(COSIM): $(RTL)
 test:
 	$(PYTHON) -m pytest -q tests
 
-# ONE CONVERSION
+# ONE CONVERSION, OUTSIDE CI: make conversion CORNER=slow_cold
 conversion: cosim
-	signoff sim $(CONFIG) conversion --corner $(CORNER)
+	signoff sim $(LONG) conversion --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER: make sim BENCH=ota_loop CORNER=fast_hot
 sim: cosim

@@ -74,4 +74,21 @@ XM64 phi2d g2 vdda vdda sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8
 XM65 phi2d g2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM66 phi2d_b f2 vdda vdda sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM67 phi2d_b f2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOADS
+* estimated route of each logic node
+XCW1 n1 vss cparasitic c=5f
+XCW2 n1a vss cparasitic c=5f
+XCW3 n2 vss cparasitic c=5f
+XCW4 n2a vss cparasitic c=5f
+XCW5 a1 vss cparasitic c=5f
+XCW6 a2 vss cparasitic c=5f
+XCW7 c1 vss cparasitic c=5f
+XCW8 c2 vss cparasitic c=5f
+XCW9 d1 vss cparasitic c=5f
+XCW10 d2 vss cparasitic c=5f
+XCW11 f1 vss cparasitic c=5f
+XCW12 f2 vss cparasitic c=5f
+XCW13 g1 vss cparasitic c=5f
+XCW14 g2 vss cparasitic c=5f
 .ends rt_clockgen

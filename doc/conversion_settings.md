@@ -9,18 +9,22 @@ breakpoint every 10 ns. Why the tolerances cannot be looser is in
 ## Fast settings against accurate ones
 
 We ran the conversion deck cut to 275 us (power-up, wake-up and 24 converting cycles) at tt on
-the schematic twice. The fast run used the settings above. The accurate run used gear, reltol
-1e-4, a 10 ns step cap and ngspice's XSPICE trtol of 1. The integrator outputs were read 5 ns
-before each falling edge of phi1, where integrator 2 and the comparator take them.
+the schematic, with the level shifters' and clock generator's wire loads, three times. The fast
+run used the settings above. The accurate run used gear, reltol 1e-4, a 10 ns step cap and
+ngspice's XSPICE trtol of 1. A third run used the fast settings with a 1 us step cap. The
+integrator outputs were read 5 ns before each falling edge of phi1, where integrator 2 and the
+comparator take them. The runs shared the machine with four to seven other simulations.
 
-| figure | fast | accurate |
-|---|---|---|
-| accepted and rejected points | 30,566 and 10,515 | 76,920 and 20,548 |
-| Newton iterations | 146,517 | 290,786 |
-| bitstream of the 24 cycles | 100101001100100110001100 | 100101001100100110001100 |
-| largest difference of y1 (swing 0.383 V) | 0.0097% of swing | |
-| largest difference of y2 (swing 0.298 V) | 0.063% of swing | |
+| figure | fast | fast, 1 us cap | accurate |
+|---|---|---|---|
+| accepted and rejected points | 31,945 and 11,282 | 30,400 and 11,290 | 79,295 and 21,207 |
+| Newton iterations | 151,544 | 148,606 | 295,097 |
+| CPU time | 804 s | 874 s | 1,778 s |
+| bits of the 26 cycles, two held in reset | 00100101001100100110001100 | the same | 00100101001100100110001100 |
+| largest difference of y1 from the accurate run (swing 0.383 V) | 0.0055% of swing | 0.0048% of swing | |
+| largest difference of y2 from the accurate run (swing 0.299 V) | 0.0052% of swing | 0.0120% of swing | |
 
 The bitstreams are equal and both integrator outputs agree within 0.1% of their swing at every
-sampling instant, so the fast settings are used. Both runs used the comparator before its SR
-latch got its power-up state. That change acts only while the strobe is low.
+sampling instant, so the fast settings are used. The 1 us cap saves 5% of the points and is not
+used yet, because the whole conversions were run with the 100 ns cap. An earlier comparison,
+before the wire loads, gave the same bitstream with y2 within 0.063% of swing.
