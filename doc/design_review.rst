@@ -110,19 +110,22 @@ the review of the first landing with the revised plan added L1 to L12.
      - blocks every whole-circuit row
      - Breakpoints every 10 ns on the supply ramps, the step cap from the second argument of ``tran`` raised from
        10 ns to 100 ns, and ngspice's own truncation tolerance restored for the analog devices. Tolerances stay at
-       gear and reltol 1e-4 (L2).
+       gear and reltol 1e-4 (L2). A conversion still costs about three times its ceiling, because the kit's PSP103
+       in 684 instances takes most of the time and no looser tolerance survives a clock edge. It runs outside CI
+       (``make conversion``).
      - The conversion's CPU time at each corner in the README, the cut-by-cut table in
        ``doc/failures/conversion_cpu_time.md`` and the fast-against-accurate comparison in
-       ``doc/conversion_settings.md``. Still over its ceiling, listed in ``signoff/pending``.
+       ``doc/conversion_settings.md``. Over its ceiling, listed in ``signoff/pending``.
    * - L2
      - Every loosened tolerance stopped in a front-end npn13G2, on the supply ramp and in the operating point.
      - blocks L1
      - The cause is numerical. ngspice restarts the OSDI devices from a diverged Newton iterate and PSP103 has no
        voltage limiting, so one divergent trial step at a fast event is never recovered. The ramps get breakpoints and
-       the tolerances stay at gear and reltol 1e-4. That carries the 275 us cut, wakeup and current at tt, but the
-       full conversion at tt still stopped at 1.344 ms.
-     - ``doc/failures/whole_circuit_start_up.md``. No looser setting survived the 75 us cut. The conversion rows stay
-       in ``signoff/pending``.
+       the tolerances stay at gear and reltol 1e-4. Later stops at clock edges, in the comparator and at a level
+       shifter, went once their internal nodes carried estimated wire loads.
+     - ``doc/failures/whole_circuit_start_up.md`` and ``doc/failures/conversion_stops_at_edges.md``. No looser
+       setting survived the cuts. Whole conversions at all three corners ran to their end,
+       outside the sign-off (README).
    * - L3
      - After the trim-point terms were counted, the budget no longer closed at the crossed passive corner.
      - costs margin
@@ -131,7 +134,8 @@ the review of the first landing with the revised plan added L1 to L12.
    * - L4
      - A conversion ceiling of 60 CPU-min a corner put CI near 94 minutes before installs.
      - risks the CI limit
-     - Ceiling of 35 CPU-min a corner. No fault is aimed at a conversion row.
+     - Ceiling of 35 CPU-min a corner. No fault is aimed at a conversion row. While the conversion is over its
+       ceiling, it runs outside CI.
      - CI wall time in the README at each landing.
    * - L5
      - The element-matching line of ±0.25 °C sits far below the estimate for the specified order.

@@ -17,11 +17,14 @@ Every analog block exists as transistors. The benches that carry rows run at all
 in the sign-off. The wake-up, the supply currents, the loop margins of both integrators, the bias
 start-up and the front end's rotation error are measured on the whole circuit or with their real
 loads, and meet their rows at every corner they name (the 20 us stretch row of the wake-up is
-missed at slow_cold). No 240-cycle conversion has run to its end yet. At tt it stopped after 131
-cycles, 10 ns after a strobe edge, with the "Timestep too small" that the start-up note traces to
-the simulator (`doc/failures/whole_circuit_start_up.md`), and at about 27 CPU-s a cycle it would cost about
-110 CPU-min against a ceiling of 35 (`doc/failures/conversion_cpu_time.md`). So no ones-density
-has been measured. What is unmet or not built is listed, with its reason, in `signoff/pending`.
+missed at slow_cold).
+
+The whole 240-cycle conversion runs to its end at all three corners, and its ones-density meets
+both rows there. One corner takes about 90 CPU-min on a quiet machine and 120 beside other
+simulations, against a ceiling of 35 (`doc/failures/conversion_cpu_time.md`), which is more
+than CI can hold. So the conversion runs outside the sign-off (`make conversion`), and its rows
+stay in `signoff/pending` with the figures below. What is unmet or not built is listed, with its
+reason, in `signoff/pending`.
 
 ## Results
 
@@ -35,28 +38,36 @@ this version's circuits and benches, on the schematic (logs in build/signoff/rud
 | bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 1.82 us | 1.99 us | 1.67 us | bias_startup |
 | wake-up, pd release to the first cycle with ΔVBE within 0.1% | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
 | end of the first integrating cycle after pd release | | 36.26 us | 36.26 us | 36.26 us | wakeup |
-| analog supply current while converting | at most 100 uA, at tt | 30.89 uA | | 42.41 uA (3.6 V) | current |
-| analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | 0.005 uA | | 0.023 uA | current |
+| analog supply current while converting | at most 100 uA, at tt | 30.97 uA | | 42.50 uA (3.6 V) | current |
+| analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | | | 0.023 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 81.0° | 80.8° | 80.9° | ota_loop |
 | common-mode loop margin, worst OTA, phase and bitstream | at least 45° | 79.7° | 79.4° | 80.0° | ota_loop |
 | ΔVBE error over a rotation, mean ± 3σ of 30 samples | within ±0.1% | −0.047% to +0.047% | | | frontend_mismatch |
 | ΔVBE error of a single state, mean ± 3σ of 30 samples | reported | −16.6% to +19.1% | | | frontend_mismatch |
-| sinc2 ones-density of a 240-cycle conversion | 0.38 to 0.47 at tt, 0.25 to 0.60 | not measured | not measured | not measured | conversion |
 
-The conversion ran into its 40 minutes at tt and slow_cold, and stopped with "Timestep too
-small" at 273.8 us at fast_hot. The sign-off run took 40 minutes of wall time on 8 cores, and
-ended in SIGNOFF OPEN with 7 of its 16 rows met and the rest on the pending list.
+That run took 13 minutes of wall time on 8 cores, beside the three conversions below, and ended
+in SIGNOFF OPEN with 7 of its 16 rows met and the rest on the pending list.
+
+The whole conversion, schematic, run by hand outside the sign-off with the deck of `make
+conversion`, the corner's models and this version's cells, the three corners side by side on
+8 cores with one to five other simulations (`doc/failures/conversion_cpu_time.md`):
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| count of one 240-cycle conversion from reset (W = 14,520, trim 0) | | 6,179 | 4,874 | 7,661 |
+| sinc2 ones-density | 0.38 to 0.47 at tt, 0.25 to 0.60 | 0.4256 | 0.3357 | 0.5276 |
+| CPU time of the conversion | at most 35 CPU-min | 120.4 min | 120.2 min | 117.3 min |
 
 Block figures measured outside the sign-off, schematic, each with `make sim BENCH=<bench>`:
 
 | figure | value | corner | bench |
 |---|---|---|---|
-| comparator delay, 0.1 mV input, level shifter included | 2.14 ns (2.76 ns at slow_cold, 1.85 ns at fast_hot) | tt | comparator |
-| clock non-overlap | 22.2 ns | tt, earlier landing | clockgen |
-| level shifter rise | 1.66 ns (set variant 2.5 ns) | tt, earlier landing | levelup |
+| comparator delay, 0.1 mV input, level shifter included | 2.32 ns (3.05 ns at slow_cold, 1.99 ns at fast_hot) | tt | comparator |
+| clock non-overlap | 22.5 ns | tt | clockgen |
+| level shifter rise | 2.56 ns (set variant 3.38 ns) | tt | levelup |
+| analog supply current in power-down, clock running | 0.005 uA | tt | current |
 | rt_sc1 packets, ΔVBE and VBE | +25.34 fC, −34.07 fC | tt, earlier landing | sc1_packet |
-| whole circuit, 24 converting cycles, fast settings against accurate ones | equal bitstreams, integrators within 0.063% of swing | tt | conversion deck cut to 275 us (`doc/conversion_settings.md`) |
-| whole circuit, CPU time of a converting cycle | about 27 CPU-s, so about 110 CPU-min a conversion | tt | conversion, stopped at 1.344 ms (`doc/failures/conversion_cpu_time.md`) |
+| whole circuit, 24 converting cycles, fast settings against accurate ones | equal bitstreams, integrators within 0.0055% of swing | tt | conversion deck cut to 275 us, by hand (`doc/conversion_settings.md`) |
 
 ## Commands
 
@@ -64,6 +75,6 @@ Tools needed: ngspice, Verilator, Python 3 with numpy, scipy and pytest, the IHP
 under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from
 `signoff` is signed off.
 
-    make conversion      # one conversion at the typical corner; prints density
+    make conversion      # one whole conversion at the typical corner, outside CI; prints density
     make sim BENCH=wakeup CORNER=slow_cold    # one bench at one corner
     make check           # the tests and the whole sign-off; this is what .ci/run calls

@@ -1,7 +1,41 @@
 # Whole-circuit conversion over its CPU budget
 
-The first cut of the conversion deck cut to 150 us took 1290 CPU-s at tt, which extrapolates to
-about 350 CPU-min for a 240-cycle conversion against a ceiling of 35 CPU-min a corner.
+The first cut of the conversion deck cut to 150 us took 1290 CPU-s at tt, which extrapolated to
+about 350 CPU-min for a 240-cycle conversion against a ceiling of 35 CPU-min a corner. After the
+cuts below, a whole conversion takes about 90 CPU-min on a quiet machine and 120 beside other
+simulations. That is longer than CI can hold, so the conversion runs outside CI (`make
+conversion`), and its rows stay in `signoff/pending`.
+
+## Where the time goes
+
+We profiled the conversion deck cut to 50 us at tt with `perf`. PSP103, the kit's compiled MOS
+model, takes 56% of the CPU time, the maths library (mostly called from it) 15%, and ngspice
+itself 27%. The whole circuit holds 684 PSP103 instances, each with up to seven internal nodes,
+so the matrix has 4,947 equations. A Newton iteration costs 3.9 ms on a quiet machine (two other simulations beside it).
+
+A converting cycle (10 us) costs about 1,100 accepted and 360 rejected points and 5,400 Newton
+iterations. Nearly all of them sit in four bursts at the clock edges where the sequencer's
+outputs change:
+
+| burst | points a cycle |
+|---|---|
+| ph rising | 350 |
+| ph falling, with the strobe falling | 330 |
+| selects, in the middle of slot 1 | 170 |
+| strobe rising | 125 |
+| the rest: step cap, clock edges that change nothing | 140 |
+
+Each ph edge starts a chain of about 25 logic stages, one after another: the sequencer's output
+buffer, the level shifter's two sides, the clock generator's gates and drivers for both phases and
+their delayed copies, and the switch decoders of both integrators. Each stage's edge takes about
+nine points of 10 ps to 60 ps, so the burst lasts 35 ns and holds about 230 accepted points.
+Slower edges do not help, because the number of points on an edge does not depend on how long the
+edge lasts. Neither do more wire loads (see below).
+
+The CPU time of a point depends on how busy the machine is. The same 95 us cut took 199 CPU-s
+beside two other simulations and 319 CPU-s beside seven, with the same points and iterations. CI
+runs the corners side by side, so a conversion there would cost about 1.6 times its figure on a
+quiet machine.
 
 ## Cuts on the 75 us cut
 
@@ -29,63 +63,64 @@ points and iterations do not depend on the load.
 | chgtol 1e-13 | | | | | stops at 5.34 us |
 | trap instead of gear | | | | | stops at 11.28 us |
 
-Why no looser setting survives is in the start-up note.
+## Cuts on the 95 us cut
 
-## Where the time goes
+The later rows use the deck cut to 95 us (power-up, wake-up and six converting cycles) at tt,
+with the kept settings above. The first three changes are made against the first row, and the rows below the kept wire loads
+against that row.
 
-A converting cycle costs about 1,100 accepted points. Nearly all of them sit in four bursts, at
-the clock edges where the sequencer's outputs change (ph rising and falling, the strobe, and the
-selects in the middle of slot 1). In each burst the smallest steps are 2.5 ps to 3 ps, spent on
-the edges of the logic buffers and level shifters and on the clock generator's delayed phases
-20 ns to 35 ns later. Between bursts the step sits at the 100 ns cap. Slower bridge edges and
-route capacitance on the sequencer outputs left the count unchanged.
+| change | accepted points | rejected points | iterations | result |
+|---|---|---|---|---|
+| kept settings, no wire loads in the level shifters and clock generator | 10,615 | 3,449 | 49,422 | runs |
+| step cap 1 us (`tran 1u`) | 10,094 | 3,454 | 48,407 | runs, 5% fewer points |
+| `.option maxord=3` or `maxord=4` | 10,615 | 3,449 | 49,422 | no change |
+| `.option newtrunc` | 10,615 | 3,449 | 49,422 | no change |
+| 5 fF on the internal nodes of every level shifter | 10,873 | 3,641 | 50,755 | runs, 2% more points |
+| the same, and 5 fF on the clock generator's logic nodes | 11,035 | 3,684 | 51,117 | runs, 4% more points, kept |
+| abstol 1e-11 | 11,034 | 3,684 | 50,878 | 0.5% fewer iterations |
+| itl4 20 | 11,035 | 3,684 | 51,117 | no change, so no point failed for want of Newton iterations |
+| chgtol 1e-13, or 1e-12 | | | | stops at 5.3 us |
+| reltol 1e-3 with a 10 ns step cap | | | | stops at 5.35 us |
+| reltol 1e-3, a breakpoint every 10 ns from 4.9 us to 45 us | | | | runs through the release, stops at 11.28 us |
+| reltol 5e-4, the same breakpoints | | | | runs through the wake-up, stops at 46.28 us, at the first ph edge after the last breakpoint |
 
-## Full conversion at tt
-
-`signoff sim signoff/ruddytherm.toml conversion --corner tt` with these settings ran for 3,959 s
-(about 61 CPU-min beside three to nine other simulations) and then stopped at 1.344 ms, in the
-131st converting cycle, with "Timestep too small" in a front-end npn13G2. The stop came 10 ns
-after the clock edge that raises the strobe, when the comparator decides. It has the signature of
-the divergence in the start-up note, at another fast event. Which nodes diverged there was not
-traced, since reaching that point takes an hour. At about 27 CPU-s a cycle, a whole
-conversion would take about 110 CPU-min, three times the 35 CPU-min ceiling.
+Every rejected point is a truncation-error rejection, and no looser tolerance survives a ph edge
+even with the step held to 10 ns. Why is in the start-up note: the compiled PSP103 has no voltage
+limiting, and ngspice restarts it from a diverged Newton iterate.
 
 ## Full conversion at every corner
 
-In the sign-off run of `bash .ci/run` on a clean clone, the conversion ran into its 40 minutes at
-tt and slow_cold, and stopped with "Timestep too small" at 273.8 us at fast_hot, naming the
-internal node `xdut.xlpd.q` of the pd level shifter. Both stops came at a clock edge that raises
-the strobe, in different cycles, and named different nodes.
+We ran the conversion deck at the three corners side by side, by hand outside the sign-off: the
+deck of `make conversion` with the corner's models, this version's cells (wire loads included)
+and `rusage` added. One to five other simulations shared the 8 cores with them. Every run went to
+its end.
 
-## The comparator's latch
+| corner | count | density | CPU time | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|---|---|
+| tt | 6,179 | 0.4256 | 120.4 min | 285,320 | 104,504 | 1,375,818 |
+| slow_cold | 4,874 | 0.3357 | 120.2 min | 287,227 | 104,298 | 1,382,970 |
+| fast_hot | 7,661 | 0.5276 | 117.3 min | 280,044 | 101,606 | 1,345,267 |
 
-We traced the fast_hot stop with the same logging shim as in the start-up note. In the first
-iterate that ran away, at the clock edge that raises the strobe, nodes of the comparator's dynamic
-latch (`p1` at 21 V, `la` and `lb` beyond ±27 V) and of the strobe level shifter went wild
-together, so the trace does not tell which block started it. The comparator alone, with its strobe
-level shifter and the bitstream register, driven for 200 cycles by seeded inputs from 1 uV to
-100 mV at the conversion's settings, stopped as well:
-
-| comparator latch nodes | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| no wire load | stops at 112.5 us | stops at 1.09 ms | 200 cycles |
-| 2 fF each | stops at 312.5 us | | |
-| 5 fF each | 200 cycles | 200 cycles | 200 cycles |
-| 10 fF each | 200 cycles | 200 cycles | 200 cycles |
-
-The latch, SR latch and down-shift nodes had no wire load at all, so each now carries an
-estimated 5 fF. The decision delay of the comparator bench rose from 1.35 ns to 2.14 ns at tt
-(2.76 ns at slow_cold, 1.85 ns at fast_hot), with 0.1 mV still resolved and no wrong decision.
-The sign-off run after this change still stopped at fast_hot at the same 273.8 us, naming the
-same node, so that stop has another cause. The level shifters' internal nodes carry no wire load
-either. The same fast_hot deck, with 5 fF added in a scratch copy on `in_b`, `q`, `qb`, `q_n` and
-`qb_n` of every level shifter, ran past 300 us without a stop. The design does not carry that
-change yet, and whether it lets the conversion run to its end was not tried.
+A Newton iteration cost 5.2 ms there, against 3.9 ms on a quiet machine, where the same
+conversion would take about 90 CPU-min.
 
 ## Status
 
-The deck runs at gear, reltol 1e-4, `tran 100n`, `set xtrtol=7`, with 10 ns breakpoints on the
-supply ramps. No full conversion has run to its end. The conversion keeps its 40 minutes in the
-sign-off, so that CI is not held up by it, and its rows stay in `signoff/pending` with these
-figures until the edge bursts are cut and the comparator's decision runs without a divergent
-step.
+A conversion costs about 90 CPU-min a corner on a quiet machine and 120 beside other
+simulations, two and a half to three and a half times the ceiling of 35. That is more than CI can
+hold, so the conversion is no longer part of the sign-off. `make conversion CORNER=...` runs it
+through `benches/long.toml`, and its rows stay in `signoff/pending` with the figures above.
+
+Three rounds of cuts are recorded above.
+
+- Settings: breakpoints on the ramps, the step cap and the truncation tolerance took the
+  extrapolated 350 CPU-min to about 90.
+- Looser tolerances, with estimated wire loads on the fast nodes and with breakpoints every
+  10 ns through the wake-up: every one stopped at a clock edge.
+- Cheaper points: the step cap, the integration order and the truncation options moved the
+  points by 5% at most.
+
+What remains would need a cheaper MOS model evaluation, fewer transistors switching at each edge,
+or a simulator that restarts OSDI devices from the last accepted solution, so that the tolerances
+could open. ngspice can also evaluate OSDI devices on several threads, which would cut the wall
+time and not the CPU time. Our runs use one thread each, and that was not tried.
