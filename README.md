@@ -20,8 +20,9 @@ loads, and meet their rows at every corner they name (the 20 us stretch row of t
 missed at slow_cold).
 
 The whole 240-cycle conversion runs to its end at all three corners, and its ones-density meets
-both rows there. One corner takes about 90 CPU-min on a quiet machine and 120 beside other
-simulations, against a ceiling of 35 (`doc/failures/conversion_cpu_time.md`), which is more
+both rows there. One corner took 117 to 120 CPU-min with the three corners side by side, and
+`make conversion` at tt, alone on the machine, had not finished after 108 CPU-min, against a
+ceiling of 35 (`doc/failures/conversion_cpu_time.md`), which is more
 than CI can hold. So the conversion runs outside the sign-off (`make conversion`), with the
 figures below. What is unmet or not built is listed, with its reason, in `signoff/pending`, the
 conversion's rows among them.

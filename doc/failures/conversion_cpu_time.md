@@ -2,8 +2,7 @@
 
 The first cut of the conversion deck cut to 150 us took 1290 CPU-s at tt, which extrapolated to
 about 350 CPU-min for a 240-cycle conversion against a ceiling of 35 CPU-min a corner. After the
-cuts below, a whole conversion takes about 90 CPU-min on a quiet machine and 120 beside other
-simulations. That is longer than CI can hold, so the conversion runs outside CI (`make
+cuts below, a whole conversion took 117 to 120 CPU-min with the three corners side by side. That is longer than CI can hold, so the conversion runs outside CI (`make
 conversion`), and its rows stay in `signoff/pending`.
 
 ## Where the time goes
@@ -101,20 +100,21 @@ its end.
 | slow_cold | 4,874 | 0.3357 | 120.2 min | 287,227 | 104,298 | 1,382,970 |
 | fast_hot | 7,661 | 0.5276 | 117.3 min | 280,044 | 101,606 | 1,345,267 |
 
-A Newton iteration cost 5.2 ms there, against 3.9 ms on a quiet machine, where the same
-conversion would take about 90 CPU-min.
+A Newton iteration cost 5.2 ms there, against 3.9 ms on the 95 us cut beside two other
+simulations. `make conversion` at tt, alone on the machine, had not finished after 108 CPU-min,
+so a quiet machine saves less than that ratio suggests.
 
 ## Status
 
-A conversion costs about 90 CPU-min a corner on a quiet machine and 120 beside other
-simulations, two and a half to three and a half times the ceiling of 35. That is more than CI can
+A conversion costs 117 to 120 CPU-min a corner with the corners side by side, and more than
+108 CPU-min alone, three to three and a half times the ceiling of 35. That is more than CI can
 hold, so the conversion is no longer part of the sign-off. `make conversion CORNER=...` runs it
 through `benches/long.toml`, and its rows stay in `signoff/pending` with the figures above.
 
 Three rounds of cuts are recorded above.
 
 - Settings: breakpoints on the ramps, the step cap and the truncation tolerance took the
-  extrapolated 350 CPU-min to about 90.
+  extrapolated 350 CPU-min to about 120.
 - Looser tolerances, with estimated wire loads on the fast nodes and with breakpoints every
   10 ns through the wake-up: every one stopped at a clock edge.
 - Cheaper points: the step cap, the integration order and the truncation options moved the
