@@ -76,7 +76,7 @@ XM66 phi2d_b f2 vdda vdda sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd
 XM67 phi2d_b f2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
-* estimated route of each logic node
+* about 30 um of first-metal route on each logic node
 XCW1 n1 vss cparasitic c=5f
 XCW2 n1a vss cparasitic c=5f
 XCW3 n2 vss cparasitic c=5f

@@ -47,8 +47,8 @@ XMB7 out_b qb_n vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd
 XMB8 out_b qb_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-* Each internal node carries its estimated route. Without these loads the whole conversion at fast_hot
-* stopped with a time step too small at a strobe edge, at an internal node of the pd shifter.
+* About 30 um of first-metal route on each internal node. Without these loads the whole conversion at
+* fast_hot stopped with a time step too small at a strobe edge, at an internal node of the pd shifter.
 XCW1 in_b vss cparasitic c=5f
 XCW2 q vss cparasitic c=5f
 XCW3 qb vss cparasitic c=5f

@@ -7,12 +7,14 @@ conversion`), and its rows stay in `signoff/pending`.
 
 ## Where the time goes
 
-We profiled the conversion deck cut to 50 us at tt with `perf`. PSP103, the kit's compiled MOS
+We profiled the conversion deck cut to 50 us at tt, schematic, before the level shifters' and
+clock generator's wire loads, with `perf`. PSP103, the kit's compiled MOS
 model, takes 56% of the CPU time, the maths library (mostly called from it) 15%, and ngspice
 itself 27%. The whole circuit holds 684 PSP103 instances, each with up to seven internal nodes,
 so the matrix has 4,947 equations. A Newton iteration costs 3.9 ms on a quiet machine (two other simulations beside it).
 
-A converting cycle (10 us) costs about 1,100 accepted and 360 rejected points and 5,400 Newton
+On the 95 us cut of the same circuit (below), a converting cycle (10 us) costs about 1,100
+accepted and 360 rejected points and 5,400 Newton
 iterations. Nearly all of them sit in four bursts at the clock edges where the sequencer's
 outputs change:
 
@@ -65,7 +67,7 @@ points and iterations do not depend on the load.
 ## Cuts on the 95 us cut
 
 The later rows use the deck cut to 95 us (power-up, wake-up and six converting cycles) at tt,
-with the kept settings above. The first three changes are made against the first row, and the rows below the kept wire loads
+schematic, one thread, with the kept settings above. The first three changes are made against the first row, and the rows below the kept wire loads
 against that row.
 
 | change | accepted points | rejected points | iterations | result |
@@ -89,7 +91,8 @@ limiting, and ngspice restarts it from a diverged Newton iterate.
 
 ## Full conversion at every corner
 
-We ran the conversion deck at the three corners side by side, by hand outside the sign-off: the
+We ran the conversion deck on the schematic at the three corners side by side, by hand outside
+the sign-off: the
 deck of `make conversion` with the corner's models, this version's cells (wire loads included)
 and `rusage` added. One to five other simulations shared the 8 cores with them. Every run went to
 its end.

@@ -18,8 +18,8 @@ and the start-up note explains why ngspice does not recover from a diverged iter
 We traced the fast_hot stop with the logging shim of the start-up note. In the first iterate that
 ran away, at the clock edge that raises the strobe, nodes of the comparator's dynamic latch (`p1`
 at 21 V, `la` and `lb` beyond ±27 V) and of the strobe level shifter went wild together, so the
-trace does not tell which block started it. The comparator alone, with its strobe level shifter
-and the bitstream register, driven for 200 cycles by seeded inputs from 1 uV to 100 mV at the
+trace does not tell which block started it. The comparator alone on the schematic, with its strobe
+level shifter and the bitstream register, in a deck run by hand, driven for 200 cycles by seeded inputs from 1 uV to 100 mV at the
 conversion's settings, stopped as well:
 
 | comparator latch nodes | tt | slow_cold | fast_hot |
@@ -35,6 +35,8 @@ Each internal node of the comparator, of every level shifter and of the clock ge
 carries an estimated 5 fF, about 30 um of route on the first metals. The MIM delay capacitors of
 the clock generator already load its slow nodes.
 
+Figures of `make sim` on the schematic, those without loads from the earlier landing:
+
 - Comparator decision delay at 0.1 mV, level shifter included: 1.35 ns without loads, 2.32 ns with
   them at tt (3.05 ns at slow_cold, 1.99 ns at fast_hot), with no wrong decision.
 - Level shifter rise: 1.66 ns without loads, 2.56 ns with them (set variant 2.5 ns and 3.38 ns),
@@ -43,4 +45,5 @@ the clock generator already load its slow nodes.
 
 The comparator's loads alone left the fast_hot stop at the same 273.8 us, naming the same node.
 With the level shifters' and clock generator's loads as well, the whole conversion ran to its end
-at tt, slow_cold and fast_hot (counts and CPU time in the CPU note).
+at tt, slow_cold and fast_hot, on the schematic in runs by hand (counts and CPU time in the CPU
+note).
