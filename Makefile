@@ -1,11 +1,13 @@
 CONFIG   := signoff/ruddytherm.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LONG     := benches/long.toml
 CORNER   ?= tt
 COSIM    := build/cosim/rt_sequencer_cosim.so
 RTL      := rtl/rt_sequencer.sv rtl/rt_sequencer_cosim.sv
 PYTHON   ?= python3
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim test conversion sim signoff check clean
+.PHONY: all cosim layout layout-plot test conversion crossings sim signoff check clean
 
 all: cosim
 
@@ -20,6 +22,14 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module rt_sequencer_cosim ../../rtl/rt_sequencer.sv rt_sequencer_cosim.v > vlnggen.log 2>&1
 	test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
+# FRONT-END LAYOUT
+# Always rerun: a patched copy of the project may hold a GDS newer than its script.
+layout:
+	$(KLAYOUT) -r layout/rt_frontend.py
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
 # MEASUREMENT TESTS
 test:
 	$(PYTHON) -m pytest -q tests
@@ -28,17 +38,22 @@ test:
 conversion: cosim
 	signoff sim $(LONG) conversion --corner $(CORNER)
 
+# SHORT BENCHES AT THE CROSSINGS, OUTSIDE CI
+# The machine is shared, so no more than three runs go at once, one thread each.
+crossings: cosim layout
+	$(PYTHON) benches/crossings.py
+
 # ONE BENCH AT ONE CORNER: make sim BENCH=ota_loop CORNER=fast_hot
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
-check: cosim test
+check: cosim layout test
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,8 +1,5 @@
 * front-end mismatch: rt_bias and rt_frontend loaded by rt_sc1 over one rotation
 
-.lib cornerMOShv.lib mos_tt_mismatch
-.lib cornerHBT.lib hbt_typ_mismatch
-
 .include spice/rt_bias.spice
 .include spice/rt_frontend.spice
 .include spice/rt_sc1.spice
@@ -109,7 +106,8 @@ vrefhi refhi 0 pwl(0u 0 27.500000u 0 27.510000u {vdd} 57.500000u {vdd} 57.510000
 .control
 set num_threads=1
 save v(qa) v(qb) v(swap) v(phi1) v(ref) v(refhi)
-tran 5n 125.500000u 0 100n
+* With Cu at 50 fF, a 100 ns step cap let one sample stop at a phi2d edge in an npn13G2.
+tran 5n 125.500000u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata frontend.txt v(qa) v(qb) v(swap) v(phi1) v(ref) v(refhi)

@@ -23,9 +23,12 @@
 * ph1 = 1 holds phase 1, 0 holds phase 2; bsv is the bitstream; a1, a2, c1, c2 pick the loop
 .param ph1=1 bsv=0 a1=0 a2=0 c1=0 c2=0
 
-* The operating point starts with gmin stepping. A plain Newton start leaves a NaN in the solution,
-* after which one state failed at fast_hot and each operating point took 20 CPU-s at slow_cold.
-.option noopiter
+* A 1 TOhm shunt on every node gives each operating point a path where a switch leaves a node open.
+* Without it, a plain Newton start left a NaN in the solution, and gmin stepping as the first method
+* found no operating point in phase 2 with the weak-inversion bias at one corner or another. With it,
+* every state and corner converged from a plain Newton start. It lowers the low-frequency gain by
+* about 0.2 dB and leaves the margins unchanged to 0.01 deg.
+.option rshunt=1e12
 
 * SUPPLIES
 vdda vdda_s 0 {vdd}

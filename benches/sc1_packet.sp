@@ -30,15 +30,16 @@ Cfeb qb 0 50f
 
 * CLOCK PHASES
 * Period 10 us. phi1 and phi1d while ph = 1 (0 to 5 us), phi2 and phi2d while ph = 0,
-* 25 ns of non-overlap, 5 ns edges.
-Vp1 np1 0 PULSE(0 {vdd} 40n 5n 5n 4.955u 10u)
-Vp1b np1b 0 PULSE({vdd} 0 40n 5n 5n 4.955u 10u)
-Vp1d np1d 0 PULSE(0 {vdd} 50n 5n 5n 4.955u 10u)
-Vp1db np1db 0 PULSE({vdd} 0 50n 5n 5n 4.955u 10u)
-Vp2 np2 0 PULSE(0 {vdd} 5.04u 5n 5n 4.955u 10u)
-Vp2b np2b 0 PULSE({vdd} 0 5.04u 5n 5n 4.955u 10u)
-Vp2d np2d 0 PULSE(0 {vdd} 5.05u 5n 5n 4.955u 10u)
-Vp2db np2db 0 PULSE({vdd} 0 5.05u 5n 5n 4.955u 10u)
+* 25 ns of non-overlap, 1 ns edges. With 5 ns edges the run stopped on phi2d edges in an npn13G2 at
+* three crossings, as in the front-end mismatch bench.
+Vp1 np1 0 PULSE(0 {vdd} 40n 1n 1n 4.961u 10u)
+Vp1b np1b 0 PULSE({vdd} 0 40n 1n 1n 4.961u 10u)
+Vp1d np1d 0 PULSE(0 {vdd} 50n 1n 1n 4.961u 10u)
+Vp1db np1db 0 PULSE({vdd} 0 50n 1n 1n 4.961u 10u)
+Vp2 np2 0 PULSE(0 {vdd} 5.04u 1n 1n 4.961u 10u)
+Vp2b np2b 0 PULSE({vdd} 0 5.04u 1n 1n 4.961u 10u)
+Vp2d np2d 0 PULSE(0 {vdd} 5.05u 1n 1n 4.961u 10u)
+Vp2db np2db 0 PULSE({vdd} 0 5.05u 1n 1n 4.961u 10u)
 Rp1 np1 phi1 500
 Rp1b np1b phi1_b 500
 Rp1d np1d phi1d 500
@@ -51,12 +52,12 @@ Rp2db np2db phi2d_b 500
 * CONTROLS
 * Three reset cycles, then eight cycles: bs alternates every cycle, order every two
 * and swap every four, all changing 3.75 us into the cycle.
-Vbs nbs 0 PULSE(0 {vdd} 43.75u 5n 5n 9.995u 20u)
-Vbsb nbsb 0 PULSE({vdd} 0 43.75u 5n 5n 9.995u 20u)
-Vord nord 0 PULSE(0 {vdd} 53.75u 5n 5n 19.995u 40u)
-Vordb nordb 0 PULSE({vdd} 0 53.75u 5n 5n 19.995u 40u)
-Vswp nswp 0 PULSE(0 {vdd} 73.75u 5n 5n 39.995u 80u)
-Vswpb nswpb 0 PULSE({vdd} 0 73.75u 5n 5n 39.995u 80u)
+Vbs nbs 0 PULSE(0 {vdd} 43.75u 1n 1n 9.999u 20u)
+Vbsb nbsb 0 PULSE({vdd} 0 43.75u 1n 1n 9.999u 20u)
+Vord nord 0 PULSE(0 {vdd} 53.75u 1n 1n 19.999u 40u)
+Vordb nordb 0 PULSE({vdd} 0 53.75u 1n 1n 19.999u 40u)
+Vswp nswp 0 PULSE(0 {vdd} 73.75u 1n 1n 39.999u 80u)
+Vswpb nswpb 0 PULSE({vdd} 0 73.75u 1n 1n 39.999u 80u)
 Vrst nrst 0 PWL(0 {vdd} 30u {vdd} 30.005u 0)
 Vrstb nrstb 0 PWL(0 0 30u 0 30.005u {vdd})
 Rbs nbs bs 1k
@@ -83,7 +84,7 @@ Ccmpn y2n 0 30f
 
 * UNIT CAPACITOR
 * One cap_cmim unit on a 1 V/us ramp gives Cu at the corner.
-XCU cu 0 cap_cmim w=4u l=4u
+XCU cu 0 cap_cmim w=5.72u l=5.72u
 Vcu cu 0 PWL(0 0 1u 0 2u 1)
 
 .control

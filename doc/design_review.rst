@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it. The table keeps each
 finding, its fix, and the test or run that now covers it. A second reading of the plan added the cases S1 to S3, and
-the review of the first landing with the revised plan added L1 to L12.
+the review of the first landing with the revised plan added L1 to L12. Repairs made while closing the corners and
+drawing the front end are C1 to C4.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +85,7 @@ the review of the first landing with the revised plan added L1 to L12.
    * - R13
      - Each ΔVBE packet pushes charge from the 5 uA node into the 1 uA node, about 0.2% of ΔVBE with Cu = 50 fF.
      - blocks ``dvbe_rotation_error``
-     - Cu is 25 fF and the two halves exchange roles every cycle. The estimate is withdrawn by L9, and Cu returns to
-       50 fF with the corners.
+     - The two halves exchange roles every cycle. The estimate is withdrawn by L9, and Cu is 50 fF again.
      - ``dvbe_rotation_error``, whose bench is loaded by the real ``rt_sc1``.
    * - S1
      - A power-down that no clock edge samples (clk stopped, or a short pulse) left the sequencer mid-conversion while
@@ -162,7 +162,8 @@ the review of the first landing with the revised plan added L1 to L12.
        raised the kT/C noise past its budget.
      - costs margin
      - Cu back to 50 fF, trim from the mean of eight conversions, noise line 0.15 °C at 3σ.
-     - ``dvbe_rotation_error`` with the real ``rt_sc1`` load at 50 fF, with the corners (listed as ``unit_cap_50ff``).
+     - ``dvbe_rotation_error`` with the real ``rt_sc1`` load at 50 fF and the extracted front end, 30 samples at tt
+       (``make sim BENCH=frontend_mismatch``).
    * - L10
      - Latches without a defined state while VDDA ramps were suspected of making the NaN of L2.
      - blocks L1
@@ -183,3 +184,28 @@ the review of the first landing with the revised plan added L1 to L12.
        are now 1 GH inductors, and the bench holds the latch's stored decision.
      - ``ota_loop`` at every corner (81.0°, 80.8° and 80.9° differential, 79.7°, 79.4° and 80.0° common-mode at tt,
        slow_cold and fast_hot, schematic, ``make sim BENCH=ota_loop``).
+   * - C1
+     - The bias pair ran in moderate inversion, so the bias current went as R^-1.32 and not as 1/R, which the crossed
+       passive corner of the temperature-error budget needs.
+     - costs margin
+     - The pair and every NMOS sink use W/L 16 units (32/2 um) and the rppd is 140 um long. The exponent reads
+       about −1.05 (``doc/failures/bias_current_exponent.md``).
+     - The project's row ``bias_rppd_exponent`` and its goal, −1.15 to −0.85, at every corner and crossing.
+   * - C2
+     - The supply ramp alone started the bias loop, so the start-up bench passed with the injector cut off.
+     - check that cannot fail
+     - The bench also releases a power-down pulse, which leaves the core in its zero-current state
+       (``doc/failures/bias_restart.md``).
+     - The project's row ``bias_restart`` (20 us) and the planted fault ``bias_injector_open``.
+   * - C3
+     - With VDDD absent every plain level shifter floated the low node of its latch to mid-rail, and its first buffer
+       drew about 44 uA, so the analog drew 484 uA in power-down at fast_hot with VDDA at 3.6 V. R12 had given a
+       keeper to the pd and int_reset shifters only.
+     - blocks ``powerdown_current`` when VDDD is absent
+     - Every level shifter has the keeper (``doc/failures/vddd_absent_current.md``).
+     - The VDDD-absent rows of ``signoff/crossings.toml``.
+   * - C4
+     - The loop bench lost its operating point in phase 2 once the bias ran in weak inversion.
+     - blocks the loop margins
+     - A 1 TOhm shunt on every node and a plain Newton start (``doc/failures/ota_loop_operating_point.md``).
+     - ``ota_loop`` at every corner and crossing.

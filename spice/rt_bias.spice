@@ -1,23 +1,25 @@
 * rt_bias
-.subckt rt_bias vdda vss pd pd_b vbp vbpc ib_ota1 ib_ota2 ib_cmp vcm
+.subckt rt_bias vdda vss pd pd_b vbp vbpc ib_ota1 ib_ota2 ib_cmp vcm rlength=140u
 
 * BETA MULTIPLIER CORE
 * long pmos mirror
 XP1 vpg vpg vdda vdda sg13_hv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP2 vn vpg vdda vdda sg13_hv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Wide units (W/L 16) keep the pair in weak inversion at 1 uA, so the current goes as 1/R
+* (exponent near -1.05) and not as 1/R^2, as the temperature-error budget needs.
 * unit nmos diode
-XN1 vn vn vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XN1 vn vn vss vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 * eight units for ln 8
-XN2A vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2B vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2C vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2D vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2E vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2F vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2G vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN2H vpg vn nr vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* sets 1 uA at tt
-XR1 nr vss vss rppd w=0.5u l=177u b=0
+XN2A vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2B vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2C vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2D vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2E vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2F vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2G vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN2H vpg vn nr vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* sets 1 uA at tt, and is a parameter so that the start-up bench can move it
+XR1 nr vss vss rppd w=0.5u l={rlength} b=0
 
 * START-UP
 * The sense device charges x once the loop conducts, which turns the injector off for good. Power-down
@@ -37,14 +39,14 @@ XP6 nref vbp vdda vdda sg13_hv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * same as the front-end cascode
 XP7 vbp vbpc nref vdda sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * unit sink
-XN4 vbp vn vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XN4 vbp vn vss vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * CASCODE GATE
 * stacked narrow diode leaves the source in saturation
 XP8A ncas vbpc vdda vdda sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP8B vbpc vbpc ncas vdda sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * half sink
-XN5 vbpc vn vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN5 vbpc vn vss vss sg13_hv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * COMMON-MODE VOLTAGE
 * source and cascode at 1.5 units
@@ -60,9 +62,9 @@ XC5 vcm vss cap_cmim w=40u l=40u
 
 * OTA AND COMPARATOR SINKS
 * unit sinks
-XN6 ib_ota1 vn vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN7 ib_ota2 vn vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XN8 ib_cmp vn vss vss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XN6 ib_ota1 vn vss vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN7 ib_ota2 vn vss vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XN8 ib_cmp vn vss vss sg13_hv_nmos w=32u l=2u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * GATE DECOUPLING
 XC6 vdda vbp cap_cmim w=20u l=20u

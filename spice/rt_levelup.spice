@@ -15,6 +15,17 @@ XMN2 q in_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMP1 qb q vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP2 q qb vdda vdda sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* KEEPER FOR VDDD ABSENT
+* With vddd gone both pull-downs are off and the low node of the pair floats to mid-rail, where the first
+* buffer stage draws about 44 uA at fast_hot. The keeper then pulls q high and qb low, as in rt_levelup_set.
+* long diodes for a nA trickle
+XMK1 k1 k1 vdda vdda sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMK2 k2 k2 k1 vdda sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* long keeper under the pull-down
+XMK3 q vddd k2 vdda sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pulls qb down once q is high
+XMK4 qb q vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * OUTPUT BUFFERS
 * Each output is buffered from the node of its own polarity, so a falling output follows the pull-down of the pair
 * and a rising one waits for the slower pull-up. Falling edges therefore lead rising ones.

@@ -1,51 +1,53 @@
 .subckt rt_sc1 vdda vss qa qb vcm oinp oinn ooutp ooutn y1p y1n phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b bs bs_b swap swap_b order order_b rst rst_b
 
 * SAMPLING CAPACITORS
+* Each unit is 50 fF (5.72 um square), set by kT/C noise. The sampling disturbance of the diode
+* nodes settles about 60 time constants before the sample, so it does not bound the unit.
 * half A, twelve DVBE units and one VBE unit
-XCDA1 topa dvbea cap_cmim w=4u l=4u
-XCDA2 topa dvbea cap_cmim w=4u l=4u
-XCDA3 topa dvbea cap_cmim w=4u l=4u
-XCDA4 topa dvbea cap_cmim w=4u l=4u
-XCDA5 topa dvbea cap_cmim w=4u l=4u
-XCDA6 topa dvbea cap_cmim w=4u l=4u
-XCDA7 topa dvbea cap_cmim w=4u l=4u
-XCDA8 topa dvbea cap_cmim w=4u l=4u
-XCDA9 topa dvbea cap_cmim w=4u l=4u
-XCDA10 topa dvbea cap_cmim w=4u l=4u
-XCDA11 topa dvbea cap_cmim w=4u l=4u
-XCDA12 topa dvbea cap_cmim w=4u l=4u
-XCEA1 topa vbea cap_cmim w=4u l=4u
+XCDA1 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA2 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA3 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA4 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA5 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA6 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA7 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA8 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA9 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA10 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA11 topa dvbea cap_cmim w=5.72u l=5.72u
+XCDA12 topa dvbea cap_cmim w=5.72u l=5.72u
+XCEA1 topa vbea cap_cmim w=5.72u l=5.72u
 * half B, twelve DVBE units and one VBE unit
-XCDB1 topb dvbeb cap_cmim w=4u l=4u
-XCDB2 topb dvbeb cap_cmim w=4u l=4u
-XCDB3 topb dvbeb cap_cmim w=4u l=4u
-XCDB4 topb dvbeb cap_cmim w=4u l=4u
-XCDB5 topb dvbeb cap_cmim w=4u l=4u
-XCDB6 topb dvbeb cap_cmim w=4u l=4u
-XCDB7 topb dvbeb cap_cmim w=4u l=4u
-XCDB8 topb dvbeb cap_cmim w=4u l=4u
-XCDB9 topb dvbeb cap_cmim w=4u l=4u
-XCDB10 topb dvbeb cap_cmim w=4u l=4u
-XCDB11 topb dvbeb cap_cmim w=4u l=4u
-XCDB12 topb dvbeb cap_cmim w=4u l=4u
-XCEB1 topb vbeb cap_cmim w=4u l=4u
+XCDB1 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB2 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB3 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB4 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB5 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB6 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB7 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB8 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB9 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB10 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB11 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCDB12 topb dvbeb cap_cmim w=5.72u l=5.72u
+XCEB1 topb vbeb cap_cmim w=5.72u l=5.72u
 * Cf1, eight units per half
-XCFP1 sump y1p cap_cmim w=4u l=4u
-XCFP2 sump y1p cap_cmim w=4u l=4u
-XCFP3 sump y1p cap_cmim w=4u l=4u
-XCFP4 sump y1p cap_cmim w=4u l=4u
-XCFP5 sump y1p cap_cmim w=4u l=4u
-XCFP6 sump y1p cap_cmim w=4u l=4u
-XCFP7 sump y1p cap_cmim w=4u l=4u
-XCFP8 sump y1p cap_cmim w=4u l=4u
-XCFN1 sumn y1n cap_cmim w=4u l=4u
-XCFN2 sumn y1n cap_cmim w=4u l=4u
-XCFN3 sumn y1n cap_cmim w=4u l=4u
-XCFN4 sumn y1n cap_cmim w=4u l=4u
-XCFN5 sumn y1n cap_cmim w=4u l=4u
-XCFN6 sumn y1n cap_cmim w=4u l=4u
-XCFN7 sumn y1n cap_cmim w=4u l=4u
-XCFN8 sumn y1n cap_cmim w=4u l=4u
+XCFP1 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP2 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP3 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP4 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP5 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP6 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP7 sump y1p cap_cmim w=5.72u l=5.72u
+XCFP8 sump y1p cap_cmim w=5.72u l=5.72u
+XCFN1 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN2 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN3 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN4 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN5 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN6 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN7 sumn y1n cap_cmim w=5.72u l=5.72u
+XCFN8 sumn y1n cap_cmim w=5.72u l=5.72u
 
 * SWITCH CONTROL LOGIC
 * minimum-length hv gates, PMOS twice the NMOS width for even edges; each drives only a few switch gates
@@ -147,7 +149,7 @@ XSV3 v1 swap_b qa vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 XSV4 v1 swap qb vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BOTTOM PLATE SWITCHES
-* DVBE groups, sized for 300 fF
+* DVBE groups, sized for 600 fF
 XSD1 dvbea g1 v5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSD2 dvbea g2 v1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSD3 dvbeb g2 v5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,37 +1,38 @@
 .subckt rt_sc2 vdda vss y1p y1n vcm oinp oinn y2p y2n phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b bs bs_b rst rst_b
 
 * CAPACITORS
+* 50 fF units (5.72 um square), as in integrator 1
 * Cs2, four units per half
-XCSP1 topp smpp cap_cmim w=4u l=4u
-XCSP2 topp smpp cap_cmim w=4u l=4u
-XCSP3 topp smpp cap_cmim w=4u l=4u
-XCSP4 topp smpp cap_cmim w=4u l=4u
-XCSN1 topn smpn cap_cmim w=4u l=4u
-XCSN2 topn smpn cap_cmim w=4u l=4u
-XCSN3 topn smpn cap_cmim w=4u l=4u
-XCSN4 topn smpn cap_cmim w=4u l=4u
+XCSP1 topp smpp cap_cmim w=5.72u l=5.72u
+XCSP2 topp smpp cap_cmim w=5.72u l=5.72u
+XCSP3 topp smpp cap_cmim w=5.72u l=5.72u
+XCSP4 topp smpp cap_cmim w=5.72u l=5.72u
+XCSN1 topn smpn cap_cmim w=5.72u l=5.72u
+XCSN2 topn smpn cap_cmim w=5.72u l=5.72u
+XCSN3 topn smpn cap_cmim w=5.72u l=5.72u
+XCSN4 topn smpn cap_cmim w=5.72u l=5.72u
 * Cb, half a unit each
-XCBXP topp cbxp cap_cmim w=2.81u l=2.81u
-XCBYP topp cbyp cap_cmim w=2.81u l=2.81u
-XCBXN topn cbxn cap_cmim w=2.81u l=2.81u
-XCBYN topn cbyn cap_cmim w=2.81u l=2.81u
+XCBXP topp cbxp cap_cmim w=4.03u l=4.03u
+XCBYP topp cbyp cap_cmim w=4.03u l=4.03u
+XCBXN topn cbxn cap_cmim w=4.03u l=4.03u
+XCBYN topn cbyn cap_cmim w=4.03u l=4.03u
 * Cf2, eight units per half
-XCFP1 oinp y2p cap_cmim w=4u l=4u
-XCFP2 oinp y2p cap_cmim w=4u l=4u
-XCFP3 oinp y2p cap_cmim w=4u l=4u
-XCFP4 oinp y2p cap_cmim w=4u l=4u
-XCFP5 oinp y2p cap_cmim w=4u l=4u
-XCFP6 oinp y2p cap_cmim w=4u l=4u
-XCFP7 oinp y2p cap_cmim w=4u l=4u
-XCFP8 oinp y2p cap_cmim w=4u l=4u
-XCFN1 oinn y2n cap_cmim w=4u l=4u
-XCFN2 oinn y2n cap_cmim w=4u l=4u
-XCFN3 oinn y2n cap_cmim w=4u l=4u
-XCFN4 oinn y2n cap_cmim w=4u l=4u
-XCFN5 oinn y2n cap_cmim w=4u l=4u
-XCFN6 oinn y2n cap_cmim w=4u l=4u
-XCFN7 oinn y2n cap_cmim w=4u l=4u
-XCFN8 oinn y2n cap_cmim w=4u l=4u
+XCFP1 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP2 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP3 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP4 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP5 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP6 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP7 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFP8 oinp y2p cap_cmim w=5.72u l=5.72u
+XCFN1 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN2 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN3 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN4 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN5 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN6 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN7 oinn y2n cap_cmim w=5.72u l=5.72u
+XCFN8 oinn y2n cap_cmim w=5.72u l=5.72u
 
 * SWITCH CONTROL LOGIC
 * minimum-length hv gates, PMOS twice the NMOS width for even edges; each drives only a few switch gates

@@ -16,3 +16,9 @@ edge by 0.9 ns and rising ones by 2.5 ns, each path 0.1 ns longer than the one b
 and 1 ns edges through 1 kOhm. The phases have 1 ns edges through 500 Ohm. All 30 samples now
 complete at 37 CPU-s to 43 CPU-s each, and two other timings of the paths and edges also
 completed 30 of 30 with the same figures.
+
+With Cu back at 50 fF (and the extracted front end), one sample of 30 at tt (seed 29) stopped the
+same way at 125.05 us, on the last phi2d edge, in the front end's npn13G2, while the bench capped
+its step at 100 ns. The packets now move twice the charge on the diode nodes at that edge. A cap
+of 50 ns or 20 ns let the sample run to its end (scratch runs of the failing sample's deck), and
+the bench now uses 50 ns. All 30 samples then completed.
