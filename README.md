@@ -30,9 +30,11 @@ its reason, in `signoff/pending`.
 
 Schematic unless marked extracted, with rt_frontend extracted in every whole-circuit bench. Corners:
 tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, passives and hbt wcs) and fast_hot
-(ff, 3.6 V, 1.32 V, 105 °C, bcs). The figures come from single-bench runs (`make sim`) on the
-circuits of commit 8b35f4e, and the clean-clone CI run of this version is recorded in the closing
-notes of the landing.
+(ff, 3.6 V, 1.32 V, 105 °C, bcs). The tt figures and the loop margins come from single-bench runs
+(`make sim`) on the circuits of commit 8b35f4e. One run of `bash .ci/run` on a clean clone of commit
+16eecd4 gave the same worst cases: bias start-up 2.58 us, restart 3.76 us and exponent −1.059 at
+slow_cold, wake-up 21.25 us at tt and slow_cold (11.25 us at fast_hot), power-down current 0.061 uA
+at fast_hot, and the rotation error below.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
