@@ -7,7 +7,7 @@ RTL      := rtl/rt_sequencer.sv rtl/rt_sequencer_cosim.sv
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim layout layout-plot test conversion crossings sim signoff check clean
+.PHONY: all cosim layout layout-plot test conversion readout-curve crossings sim signoff check clean
 
 all: cosim
 
@@ -37,6 +37,12 @@ test:
 # ONE CONVERSION, OUTSIDE CI: make conversion CORNER=slow_cold
 conversion: cosim
 	signoff sim $(LONG) conversion --corner $(CORNER)
+
+# READOUT CURVE
+# model/readout_curve.json is generated here from the typical corner's characterisation, and committed.
+readout-curve: layout
+	signoff sim $(LONG) characterisation --corner tt --out build/signoff/readout
+	$(PYTHON) -m ruddytherm.readout build/signoff/readout/spec/characterisation/tt/characterisation.json
 
 # SHORT BENCHES AT THE CROSSINGS, OUTSIDE CI
 # The machine is shared, so no more than three runs go at once, one thread each.

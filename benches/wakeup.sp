@@ -12,6 +12,7 @@ let qa = v(xdut.qa)
 let qb = v(xdut.qb)
 let swap = v(xdut.swap_h)
 let phi1 = v(xdut.phi1)
+let phi2 = v(xdut.phi2)
 let pin = v(pd)
 let dir0 = v(xdut.dir0_h)
 let dir1 = v(xdut.dir1_h)
@@ -21,7 +22,7 @@ let dir4 = v(xdut.dir4_h)
 let dir5 = v(xdut.dir5_h)
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.txt qa qb swap phi1 pin dir0 dir1 dir2 dir3 dir4 dir5
+wrdata frontend.txt qa qb swap phi1 phi2 pin dir0 dir1 dir2 dir3 dir4 dir5
 
 * END OF THE FIRST INTEGRATING CYCLE
 * int_reset falls on the edge that starts phi1 of that cycle, while the phi2 before it is still ending,

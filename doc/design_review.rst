@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who worked concrete cases through it. The table keeps each
 finding, its fix, and the test or run that now covers it. A second reading of the plan added the cases S1 to S3, and
 the review of the first landing with the revised plan added L1 to L12. Repairs made while closing the corners and
-drawing the front end are C1 to C4.
+drawing the front end are C1 to C4. The review of the corners, the drawn front end and the conversion's cost added
+M1 to M7, and its reading of the revised plan P1 to P5.
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +56,12 @@ drawing the front end are C1 to C4.
        modulation.
      - blocks ±2.0 °C in silicon
      - A bitstream-controlled order beside the specified one. The model decides with the mismatch samples.
-     - Model run over temperature with 30 mismatch samples (not built yet, listed in ``signoff/pending``).
+     - ``temperature_error_mismatch`` and one stretch row for each order, 30 samples on the model (see M1).
    * - R8
      - No budget line for VBE spread after an offset trim.
      - costs margin
      - Budget line of ±1.0 °C.
-     - ``temperature_error`` at every corner, on the model (not built yet). See also S2.
+     - ``temperature_error`` at every corner, on the model. See also S2.
    * - R9
      - The rotation error against (kT/q) ln 5 reads +1.9% from the device law alone.
      - blocks ``dvbe_rotation_error``
@@ -98,13 +99,13 @@ drawing the front end are C1 to C4.
      - IS −26% with rppd −10% adds 1.5 °C after trim at 105 °C, and the locked corners pair only wcs with wcs.
      - may exceed ±2.0 °C
      - The model's temperature sweep must run at hbt wcs with res bcs and the reverse, held to 2.0 °C.
-     - Project rows with the model (not built yet, listed in ``signoff/pending``).
+     - ``temperature_error_crossed`` and ``temperature_error_mismatch_crossed`` in ``signoff/crossings.toml``.
    * - S3
      - ρ = (count − trim) / W adds the trim back, so the trim pins would not correct the temperature.
      - wrong result for the user
      - Temperature is T(count / W), with the trim taking effect through the pins. (count − trim) / W stays the
        untrimmed density of the benches.
-     - The model's temperature-error run applies the trim through the pins (not built yet).
+     - The model bench applies the trim code through the sequencer's trim pins; ``tests/test_temperature.py``.
    * - L1
      - A 240-cycle conversion cost about 350 CPU-min a corner, so conversion, wakeup and current timed out.
      - blocks every whole-circuit row
@@ -130,7 +131,7 @@ drawing the front end are C1 to C4.
      - After the trim-point terms were counted, the budget no longer closed at the crossed passive corner.
      - costs margin
      - Budget split into locked and crossed corners (±1.3 °C and ±2.0 °C).
-     - ``temperature_error`` on the model and the crossed-passive rows (not built yet, listed in ``signoff/pending``).
+     - ``temperature_error`` on the model and the crossed-passive rows of ``signoff/crossings.toml``.
    * - L4
      - A conversion ceiling of 60 CPU-min a corner put CI near 94 minutes before installs.
      - risks the CI limit
@@ -141,7 +142,7 @@ drawing the front end are C1 to C4.
      - The element-matching line of ±0.25 °C sits far below the estimate for the specified order.
      - blocks ±2.0 °C in silicon
      - A third order, a new permutation of the twelve states in each rotation. The model with mismatch decides.
-     - The model with 30 mismatch samples for each order (not built yet, listed as ``bitstream_order``).
+     - The model with 30 mismatch samples for each order (see M1).
    * - L6
      - With a wake-up count of 4 the first integrating cycle started 45 us after pd fell.
      - blocks ``wakeup`` under the stricter reading
@@ -151,7 +152,7 @@ drawing the front end are C1 to C4.
      - The planted fault meant to move a model figure stayed inside both density windows, or reran three conversions.
      - fault not caught, or CI over its limit
      - Aim it at ``temperature_error`` with a slip that no rotation averages, such as a VBE unit 1.5 times too large.
-     - The fault entry, with the model (listed as ``fault_circuit_model``).
+     - The fault ``sc1_vbe_unit_large`` (the VBE unit 7.0 um square in both halves), caught by ``temperature_error``.
    * - L8
      - The VDDD-absent case was to run on a bench that has no VDDD.
      - check that cannot fail
@@ -209,3 +210,84 @@ drawing the front end are C1 to C4.
      - blocks the loop margins
      - A 1 TOhm shunt on every node and a plain Newton start (``doc/failures/ota_loop_operating_point.md``).
      - ``ota_loop`` at every corner and crossing.
+   * - M1
+     - The single-state ΔVBE error of about ±20% at 3σ is the npn13G2 area mismatch. In the modulator it is a square
+       wave at the swap period that the bitstream follows, so it leaves an error after the sinc2 count that the
+       rotation row cannot see.
+     - may exceed ±2.0 °C
+     - The model runs with the per-state VBE and ΔVBE of each mismatch sample of the extracted front end for each of
+       three orders. At tt the specified order gave 2.85 °C (mean + 3σ) and the permutation order 6.42 °C, so the
+       product uses the bitstream-controlled order, 0.78 °C. Its element-matching part is 0.29 °C, over the 0.25 °C
+       line by 0.04 °C; more transistor units a side is the remaining lever
+       (``doc/failures/element_matching_order.md``).
+     - ``temperature_error_mismatch`` at every locked corner; the stretch rows ``temperature_error_mismatch_*`` and
+       ``element_matching_*`` for each order.
+   * - M2
+     - ``wakeup`` judged the sampling instant of the first settled cycle, not the end of the first integrating cycle,
+       and tried one release phase only.
+     - wake-up judged at the wrong instant
+     - Not yet repaired. The wake-up measurement is reworked with the lean drive chain, which moves the edges it
+       judges.
+     - Later work on the whole conversion in the sign-off; ``wakeup`` prints ``first_cycle_us`` meanwhile.
+   * - M3
+     - The conversion costs 100 to 120 CPU-min a corner, so the density rows and the model's agreement cannot run in
+       CI.
+     - keeps three locked rows out of CI
+     - A lean drive chain (fewer logic stages at each edge, fewer bursts a cycle, fewer MOS), not tolerances.
+     - Later work on the whole conversion in the sign-off; ``make conversion`` meanwhile.
+   * - M4
+     - The ΔVBE measurement read both diode nodes before φ1 fell, while each half of integrator 1 samples one node at
+       the end of φ1 and the other at the end of φ2.
+     - misleads a reported figure
+     - ``ruddytherm/dvbe.py`` reads v5 − v1 at both instants and averages them. The characterisation refers the packet
+       gains to the same average.
+     - ``tests/test_dvbe.py`` (a waveform whose two instants differ, which the old reading misses); ``frontend_mismatch``.
+   * - M5
+     - At fast_hot the diode nodes sit below the VBE range that the npn13G2 model states (0.65 to 0.96 V), so the hot
+       end of VBE(T) is the model's extrapolation.
+     - limits what a figure means
+     - The characterisation prints a note naming the first temperature whose VBE leaves that range.
+     - The ``model`` bench's output at every corner; the datasheet (later work).
+   * - M6
+     - README put a power-down current in the tt column of a row that holds at fast_hot.
+     - misleads a reader
+     - Every figure in README stands in its corner's column with the run that made it.
+     - README.
+   * - M7
+     - L10 was taken as the cause of L2, but the defined latch states left the stop unchanged.
+     - correction
+     - L10 is withdrawn as a cause; the defined states stay where they serve the VDDD-absent cases.
+     - ``doc/failures/whole_circuit_start_up.md``; the VDDD-absent rows of ``signoff/crossings.toml``.
+   * - P1
+     - CI's time is the conversion's wall time plus about 25 minutes for the rest, and a conversion measured alone runs
+       longer under CI's load.
+     - risks the CI limit
+     - The conversion's allowance is set in wall time under CI's load, with the design aim in iterations × MOS.
+     - Later work on the whole conversion in the sign-off; CI's wall time in README meanwhile.
+   * - P2
+     - Moving the selects onto the φ2 edge passes both timing guards but races φ1d's fall of the next sample.
+     - a systematic ΔVBE error no guard sees
+     - The selects stay on the falling edge in the middle of slot 1. The windows are stated, and the select guard will
+       also measure to φ1d's fall.
+     - Later work on the lean drive chain, which moves edges.
+   * - P3
+     - A trim code of "mean less curve count" doubles the offset instead of removing it.
+     - wrong result at every non-typical corner
+     - The trim code is the curve's count at 27 °C less the mean of eight conversions there, rounded, and clipped to
+       the pins' nine bits.
+     - ``tests/test_temperature.py`` (a corner with VBE 15 mV high lands within one count of the curve at 27 °C);
+       ``tests/test_readout.py``; ``temperature_error`` at every corner.
+   * - P4
+     - No row that judged the temperature error could fail on mismatch or noise.
+     - the budget's random terms unchecked
+     - The model carries kT/C noise sized from ``.noise`` as a seeded random term, and the product order's mean + 3σ
+       over 30 samples is a row at every locked and crossed corner.
+     - ``temperature_error_mismatch`` and ``temperature_error_mismatch_crossed``.
+   * - P5
+     - The other orders could not be carried as written: the measurement demanded twelve distinct states in the last
+       twelve cycles and the rotation bench's drive encoded the specified order.
+     - benches fail or measure the wrong thing
+     - A rotation is twelve ΔVBE cycles told apart by dir and swap. ``benches/frontend_drive.py`` writes the rotation
+       bench's drive for the product's order. The permutation order keeps exactly 1,210 of W a state; the
+       bitstream-controlled order stays within 120 of an equal share.
+     - ``tests/test_dvbe.py`` for each order; the self-checking logic bench (later work) checks the weights.

@@ -3,7 +3,8 @@
 module rt_sequencer #(
     parameter int WAKE_CYCLES = 2,       // integrator reset cycles after power-down release
     parameter int RESET_CYCLES = 1,      // integrator reset cycles between conversions
-    parameter int CONVERSION_CYCLES = 240
+    parameter int CONVERSION_CYCLES = 240,
+    parameter int ORDER = 2              // element-matching order: 0 specified, 1 permutation, 2 bitstream-controlled
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -22,6 +23,7 @@ module rt_sequencer #(
 );
 
     localparam int STATES = 12;
+    localparam int ROTATIONS = CONVERSION_CYCLES / STATES;
 
     // POWER-DOWN SYNCHRONISER
     // pd or rst_n presets both stages at once, so every power-down, even one that no clock edge saw, ends in a
@@ -61,21 +63,24 @@ module rt_sequencer #(
     logic       converting;
     logic [2:0] cycles_left;
     logic [7:0] cycle;
-    logic [3:0] state;
+    logic [3:0] step;          // cycle within its rotation
+    logic [4:0] rotation;
 
     always_ff @(posedge clk or posedge asleep)
         if (asleep) begin
             converting  <= 1'b0;
             cycles_left <= 3'(WAKE_CYCLES);
             cycle       <= '0;
-            state       <= '0;
+            step        <= '0;
+            rotation    <= '0;
             int_reset   <= 1'b1;
         end else if (cycle_end) begin
             if (!converting) begin
                 if (cycles_left == 0) begin
                     converting <= 1'b1;
                     cycle      <= '0;
-                    state      <= '0;
+                    step       <= '0;
+                    rotation   <= '0;
                     int_reset  <= 1'b0;
                 end else begin
                     cycles_left <= cycles_left - 3'd1;
@@ -86,9 +91,73 @@ module rt_sequencer #(
                 int_reset   <= 1'b1;
             end else begin
                 cycle <= cycle + 8'd1;
-                state <= (state == 4'(STATES - 1)) ? 4'd0 : state + 4'd1;
+                if (step == 4'(STATES - 1)) begin
+                    step     <= '0;
+                    rotation <= rotation + 5'd1;
+                end else begin
+                    step <= step + 4'd1;
+                end
             end
         end
+
+    // PERMUTATION ORDER
+    // Rotations r and ROTATIONS - 1 - r share a permutation, which gives every state exactly W / 12. Each row is
+    // one permutation in hexadecimal, first cycle of the rotation in the leftmost digit, and no two rows swap the
+    // transistors in the same cycles.
+    logic [3:0]  table_row;
+    logic [47:0] permutation;
+    logic [3:0]  permuted;
+
+    assign table_row = 4'((rotation < 5'(ROTATIONS / 2)) ? rotation : 5'(ROTATIONS - 1) - rotation);
+
+    always_comb
+        case (table_row)
+            4'd0:    permutation = 48'h6b18543702a9;
+            4'd1:    permutation = 48'h4672b80a3159;
+            4'd2:    permutation = 48'h85647a230b91;
+            4'd3:    permutation = 48'ha589016b2743;
+            4'd4:    permutation = 48'h84b3027659a1;
+            4'd5:    permutation = 48'h3819ab075624;
+            4'd6:    permutation = 48'h90257634ba81;
+            4'd7:    permutation = 48'h921ba8305746;
+            4'd8:    permutation = 48'h1b943a802567;
+            4'd9:    permutation = 48'h20a843b16759;
+            default: permutation = 48'h0123456789ab;
+        endcase
+
+    assign permuted = permutation[47 - 4 * step -: 4];
+
+    // BITSTREAM-CONTROLLED ORDER
+    // A cycle takes its state from the ΔVBE counter or the VBE counter, as the cmp that this edge registers as bs
+    // selects, and that counter then advances. dir and swap therefore have the same setup path from the comparator
+    // as bs.
+    logic [3:0] dvbe_state;
+    logic [3:0] vbe_state;
+
+    always_ff @(negedge clk or posedge asleep)
+        if (asleep) begin
+            dvbe_state <= '0;
+            vbe_state  <= '0;
+        end else if (slot == 2'd1) begin
+            if (!converting) begin
+                dvbe_state <= '0;
+                vbe_state  <= '0;
+            end else if (cmp) begin
+                vbe_state <= (vbe_state == 4'(STATES - 1)) ? 4'd0 : vbe_state + 4'd1;
+            end else begin
+                dvbe_state <= (dvbe_state == 4'(STATES - 1)) ? 4'd0 : dvbe_state + 4'd1;
+            end
+        end
+
+    // STATE OF THE CYCLE
+    logic [3:0] state;
+
+    always_comb
+        case (ORDER)
+            1:       state = permuted;
+            2:       state = cmp ? vbe_state : dvbe_state;
+            default: state = step;
+        endcase
 
     // SELECTS AND BITSTREAM
     // Every select moves on the falling edge in the middle of slot 1: the comparator has had half a slot to decide,

@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -12,6 +13,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ROTATION = 12
 RATIO = 5
+SOURCES = 6
+SELECTS = (*(f"dir{index}" for index in range(SOURCES)), "swap", "bs")
 
 
 def ideal_dvbe(temp_c, emission=1.0, ratio=RATIO):
@@ -19,20 +22,78 @@ def ideal_dvbe(temp_c, emission=1.0, ratio=RATIO):
     return emission * BOLTZMANN * (temp_c + 273.15) / CHARGE * math.log(ratio)
 
 
-def cycle_samples(wave, clock="phi1", guard=5e-9):
-    """ΔVBE of each cycle, sampled just before each falling edge of the sampling phase.
+@dataclass
+class Cycles:
+    time: np.ndarray   # end of phi1
+    end: np.ndarray    # end of the phi2 that follows
+    dvbe: np.ndarray
+    swap: np.ndarray
 
-    Returns (times, dvbe, swap). The node that carries five units is qb when swap is low and qa when it is high."""
-    edges = falling_edges(wave.time, wave[clock])
-    times = edges - guard
-    times = times[times > wave.time[0]]
-    if len(times) == 0:
-        raise MeasurementError(f"{clock} has no falling edge inside the waveform")
-    qa = np.interp(times, wave.time, wave["qa"])
-    qb = np.interp(times, wave.time, wave["qb"])
-    swap = logic_at(wave.time, wave["swap"], times)
-    dvbe = np.where(swap, qa - qb, qb - qa)
-    return times, dvbe, swap
+
+def select_levels(wave, names, when):
+    """Logic levels of select lines at the given times. The threshold is the middle of the range that every select
+    line in the waveform spans together, so that a line that never switches in the run still reads right."""
+    present = [name for name in SELECTS if name in wave.columns]
+    low = min(float(np.min(wave[name])) for name in present)
+    high = max(float(np.max(wave[name])) for name in present)
+    if high - low < 0.1:
+        raise MeasurementError(f"the select lines never switch (they span {low:.3g} to {high:.3g} V)")
+    middle = (low + high) / 2
+    return np.array([np.interp(when, wave.time, wave[name]) > middle for name in names])
+
+
+def cycle_samples(wave, guard=5e-9):
+    """ΔVBE of each cycle as rt_sc1 integrates it: the mean of v5 − v1 just before phi1 ends and just before the phi2
+    that follows it ends, because each half of the integrator samples one diode node at each of those instants.
+
+    The node that carries five units is qb when swap is low and qa when it is high. A cycle whose phi2 has not ended
+    inside the waveform is left out."""
+    ends_phi1 = falling_edges(wave.time, wave["phi1"])
+    ends_phi2 = falling_edges(wave.time, wave["phi2"])
+    ends_phi1 = ends_phi1[ends_phi1 - guard > wave.time[0]]
+    following = np.searchsorted(ends_phi2, ends_phi1)
+    complete = following < len(ends_phi2)
+    ends_phi1, following = ends_phi1[complete], following[complete]
+    if len(ends_phi1) == 0:
+        raise MeasurementError("no cycle has both phi1 and the phi2 after it end inside the waveform")
+    ends_phi2 = ends_phi2[following]
+    if np.any(ends_phi2[:-1] > ends_phi1[1:]):
+        raise MeasurementError("phi2 does not end once between two ends of phi1")
+    first, second = ends_phi1 - guard, ends_phi2 - guard
+    swap = select_levels(wave, ["swap"], first)[0]
+    if np.any(swap != select_levels(wave, ["swap"], second)[0]):
+        raise MeasurementError("swap changes between the end of phi1 and the end of phi2 of one cycle")
+    dvbe = np.zeros(len(first))
+    for instant in (first, second):
+        qa = np.interp(instant, wave.time, wave["qa"])
+        qb = np.interp(instant, wave.time, wave["qb"])
+        dvbe += np.where(swap, qa - qb, qb - qa) / 2
+    return Cycles(first, second, dvbe, swap)
+
+
+def states(wave, cycles):
+    """Element-matching state k of each cycle, told apart by dir0 to dir5 and swap: the source on the unit side is
+    the one dir line that differs from the rest, and k is that source plus six when swap is high."""
+    names = [f"dir{index}" for index in range(SOURCES)] + ["swap"]
+    decoded = []
+    for instant in (cycles.time, cycles.end):
+        *lines, swap = select_levels(wave, names, instant)
+        odd = np.array(lines).T ^ swap[:, None]
+        single = np.count_nonzero(odd, axis=1) == 1
+        if not np.all(single):
+            bad = instant[np.nonzero(~single)[0][0]]
+            raise MeasurementError(f"dir0 to dir5 at {bad * 1e6:.3f} us put no single source on the unit side")
+        decoded.append(np.argmax(odd, axis=1) + SOURCES * swap)
+    if np.any(decoded[0] != decoded[1]):
+        raise MeasurementError("the element-matching state changes between the end of phi1 and the end of phi2 of one cycle")
+    return decoded[0]
+
+
+def dvbe_cycles(wave, cycles):
+    """The cycles that integrate ΔVBE: those with bs low where the waveform has bs, otherwise every cycle."""
+    if "bs" not in wave.columns:
+        return np.ones(len(cycles.time), dtype=bool)
+    return ~select_levels(wave, ["bs"], cycles.time)[0]
 
 
 def reference(wave, guard=100e-9):
@@ -55,15 +116,25 @@ def reference(wave, guard=100e-9):
     return value
 
 
+def last_rotation(sequence):
+    """Index of the first of the last twelve consecutive entries that hold twelve distinct states, or None."""
+    for start in range(len(sequence) - ROTATION, -1, -1):
+        if len(set(sequence[start:start + ROTATION])) == ROTATION:
+            return start
+    return None
+
+
 def rotation(wave):
-    """The last full rotation: its mean ΔVBE in volts, and its errors against the reference in percent, averaged over the
-    rotation and of the worst single state."""
-    times, dvbe, swap = cycle_samples(wave)
-    if len(dvbe) < ROTATION:
-        raise MeasurementError(f"{len(dvbe)} cycles sampled, fewer than one rotation of {ROTATION}")
-    last = dvbe[-ROTATION:]
-    if np.count_nonzero(swap[-ROTATION:]) != ROTATION // 2:
-        raise MeasurementError("the last rotation does not swap the transistors for exactly half of its states")
+    """The last full rotation of ΔVBE cycles: its mean ΔVBE in volts, and its errors against the reference in percent,
+    averaged over the rotation and of the worst single state."""
+    cycles = cycle_samples(wave)
+    counted = dvbe_cycles(wave, cycles)
+    sequence = states(wave, cycles)[counted]
+    dvbe = cycles.dvbe[counted]
+    start = last_rotation(list(sequence))
+    if start is None:
+        raise MeasurementError(f"no {ROTATION} consecutive ΔVBE cycles of the {len(dvbe)} sampled hold all {ROTATION} states")
+    last = dvbe[start:start + ROTATION]
     _check_sign(last)
     ref = reference(wave)
     errors = (last / ref - 1) * 100
@@ -72,29 +143,29 @@ def rotation(wave):
 
 
 def wakeup(wave, release_signal="pin", tolerance=1e-3):
-    """Time in microseconds from the power-down pin falling to the end of the first cycle from which every ΔVBE stays
-    within the tolerance of the final value of its own element-matching state, told apart by dir0 to dir5 and swap."""
+    """Time in microseconds from the power-down pin falling to the end of phi1 of the first cycle from which every
+    ΔVBE stays within the tolerance of the final value of its own element-matching state, which is the value at that
+    state's last occurrence."""
     releases = falling_edges(wave.time, wave[release_signal])
     if len(releases) == 0:
         raise MeasurementError(f"{release_signal} is never released")
     release = releases[-1]
-    times, dvbe, swap = cycle_samples(wave)
-    directions = np.array([logic_at(wave.time, wave[f"dir{index}"], times) for index in range(6)]).T
-    after = times > release
-    times, dvbe = times[after], dvbe[after]
-    states = [tuple(row) + (bool(flag),) for row, flag in zip(directions[after], swap[after])]
+    cycles = cycle_samples(wave)
+    after = (cycles.time > release) & dvbe_cycles(wave, cycles)
+    sequence = states(wave, cycles)[after]
+    times, dvbe = cycles.time[after], cycles.dvbe[after]
     if len(dvbe) <= ROTATION:
         raise MeasurementError(f"{len(dvbe)} cycles after the release, no more than the one rotation that gives the final values")
-    _check_sign(dvbe[-ROTATION:])
-    if len(set(states[-ROTATION:])) != ROTATION:
-        raise MeasurementError(f"the last {ROTATION} cycles hold {len(set(states[-ROTATION:]))} distinct states, not a rotation")
-    last = {state: value for state, value in zip(states, dvbe)}
-    final = np.array([last[state] for state in states])
+    if len(set(sequence)) != ROTATION:
+        raise MeasurementError(f"the cycles after the release hold {len(set(sequence))} distinct states, not all {ROTATION}")
+    last = {state: index for index, state in enumerate(sequence)}
+    _check_sign(dvbe[list(last.values())])
+    final = dvbe[[last[state] for state in sequence]]
     settled = np.abs(dvbe / final - 1) <= tolerance
     unsettled = np.nonzero(~settled)[0]
     first = 0 if len(unsettled) == 0 else int(unsettled[-1]) + 1
-    if first >= len(dvbe) - ROTATION:
-        raise MeasurementError("ΔVBE has not settled before the last rotation, so no final value can be trusted")
+    if first >= min(last.values()):
+        raise MeasurementError("ΔVBE has not settled before the last occurrence of every state, so no final value can be trusted")
     return float(times[first] - release) * 1e6
 
 
@@ -120,8 +191,9 @@ def main(argv=None):
         elif args.figure == "wakeup":
             print(f"time_us = {wakeup(wave):.4f}")
         else:
-            for time, value, swap in zip(*cycle_samples(wave)):
-                print(f"{time * 1e6:12.4f} us  {value * 1e3:10.5f} mV  swap={int(swap)}")
+            cycles = cycle_samples(wave)
+            for time, value, state, counted in zip(cycles.time, cycles.dvbe, states(wave, cycles), dvbe_cycles(wave, cycles)):
+                print(f"{time * 1e6:12.4f} us  {value * 1e3:10.5f} mV  state={state:2d}  dvbe_cycle={int(counted)}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
