@@ -65,11 +65,12 @@ set wr_singlescale
 set wr_vecnames
 save v(state) v(qa) v(qb) v(vcm) i(vmfe) i(vmota1)
 
-* Each state is swept down from 105 C in 1 C steps, which holds both the 5 C grid and 27 C. A
-* fresh operating point is needed at every change of state, and it converges at 105 C at every
-* corner, while at 27 C it failed at fast_hot.
+* Each state is swept down from 105 C in 1 C steps, which holds both the 5 C grid and 27 C. Every
+* change of state needs a fresh operating point. It converged at 105 C at every corner and sample
+* tried, while at fast_hot it failed at 27 C and 60 C, and a sweep upwards stopped at -38 C at tt.
 dc temp 105 -40 -1 vstate 0 11 1
 wrdata frontend.txt v(state) v(qa) v(qb) v(vcm) i(vmfe) i(vmota1)
+rusage totiter
 .endc
 
 .end

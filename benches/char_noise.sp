@@ -71,8 +71,9 @@ rhon ooutn vcm 10meg
 * the sampled charge of half A over its thirteen units
 bsample sample 0 v = v(xsc1.topa) - (12 * v(xsc1.dvbea) + v(xsc1.vbea)) / 13
 
-* KLU breaks .noise in ngspice 45.
-.option sparse
+* KLU breaks .noise in ngspice 45. The low pivot threshold keeps Sparse from reordering at slow_cold,
+* as in the OTA deck.
+.option sparse pivtol=1e-16
 
 .control
 set num_threads=1
@@ -83,6 +84,7 @@ setplot noise1
 wrdata noise.txt onoise_spectrum
 setplot noise2
 print onoise_total
+rusage totiter
 .endc
 
 .end

@@ -110,8 +110,10 @@ xcwout out 0 cparasitic c=5f
 * an inductor holds q at 0 V, its power-up level, as in the loop bench.
 lhold xcmp.q 0 1g
 
-* KLU found no operating point here where Sparse converged from a plain start.
-.option sparse
+* KLU found no operating point here where Sparse converged from a plain start. At slow_cold the
+* off devices put pivots below Sparse's default threshold of 1e-13, and the reordering that followed
+* made each factorisation fifty times slower (48 s for the deck); 1e-16 gives the same solution.
+.option sparse pivtol=1e-16
 
 .control
 set num_threads=1
@@ -139,6 +141,7 @@ let ota2_gain = abs(g2)
 let ota1_phase_deg = cph(g1) * 180 / pi
 let ota2_phase_deg = cph(g2) * 180 / pi
 print ota1_gain ota2_gain ota1_phase_deg ota2_phase_deg
+rusage totiter
 .endc
 
 .end

@@ -121,6 +121,7 @@ save v(y1p) v(y1n) v(xsc1.v5) v(xsc1.v1) v(phi1) v(phi2) i(vcu)
 * than 5e-5 from a 50 ns cap, for 11% fewer iterations.
 tran 50n 55.05u 0 200n uic
 wrdata packets.txt v(y1p) v(y1n) v(xsc1.v5) v(xsc1.v1) v(phi1) v(phi2) i(vcu)
+rusage totiter
 .endc
 
 .end

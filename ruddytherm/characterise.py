@@ -344,7 +344,9 @@ def characterise(out):
         copy = run_copy(BENCHES / deck, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         logs[deck] = simulate(copy)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"{deck}: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU", file=sys.stderr)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        iterations = re.findall(r"Total iterations = (\d+)", logs[deck])
+        print(f"{deck}: {iterations[-1] if iterations else '?'} Newton iterations, {seconds:.1f} s of CPU", file=sys.stderr)
 
     vbe, dvbe, vcm, notes = frontend(
         read_table(folder / "frontend.txt", ["state", "qa", "qb", "vcm", "i(vmfe)", "i(vmota1)"]), env["temp"])
