@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import waveform
 from .waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,24 +51,7 @@ def read_table(path, columns):
     """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of the named columns.
 
     The first column is the scale whatever its name. v(node) is read as node; other names stay as written."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: holds {len(lines)} lines, no data")
-    names = [_bare(name) for name in lines[0]]
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(words)} values where the header names {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a value that is not a number: {' '.join(words)[:80]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: holds a value that is not finite")
+    names, data = waveform.table(path)
     table = {"scale": data[:, 0]}
     for name in columns:
         if name not in names[1:]:

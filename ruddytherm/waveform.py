@@ -22,17 +22,15 @@ class Waveform:
             raise MeasurementError(f"the waveform has no column {name}; it has {', '.join(self.columns) or 'none'}") from None
 
 
-def read(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames: a header of names, then one row of numbers a time point."""
+def table(path, least_lines=2):
+    """The column names and the numbers of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no such waveform file")
+        raise MeasurementError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: holds {len(lines)} lines, too few for a waveform")
+    if len(lines) < least_lines:
+        raise MeasurementError(f"{path}: holds {len(lines)} lines, too few")
     names = [_bare(name) for name in lines[0]]
-    if names[0] != "time":
-        raise MeasurementError(f"{path}: the first column is {lines[0][0]!r}, not time (write it with wr_singlescale and wr_vecnames)")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
@@ -44,6 +42,14 @@ def read(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: holds a value that is not finite")
+    return names, data
+
+
+def read(path):
+    """A waveform: a header of names, then one row of numbers a time point."""
+    names, data = table(path, least_lines=3)
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: the first column is {names[0]!r}, not time (write it with wr_singlescale and wr_vecnames)")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return Waveform(data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index})
