@@ -7,7 +7,7 @@ set num_threads=1
 * ngspice drops trtol to 1 for a deck with XSPICE devices; 7 is its own default for analog devices
 set xtrtol=7
 save v(xdut.qa) v(xdut.qb) v(xdut.swap_h) v(xdut.phi1) v(xdut.phi2) v(xdut.rst_h) v(pd) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
-tran 100n 200u uic
+tran 100n 300u uic
 let qa = v(xdut.qa)
 let qb = v(xdut.qb)
 let swap = v(xdut.swap_h)

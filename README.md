@@ -14,36 +14,73 @@ ones-density.
 ## Status
 
 Every analog block exists as transistors, and the front end is drawn (layout/rt_frontend.py, about
-51 x 41 um, `doc/rt_frontend_layout.png`): six cascoded sources in a common-centroid row with dummies,
-the two transistors as QA QB QB QA with dummies, DRC clean, LVS matched, and simulated from its
-extraction in every bench. Three configurations run in CI: signoff/ruddytherm.toml (every locked row
-on the transistors), signoff/frontend.toml (the drawn front end and its rotation error) and
-signoff/crossings.toml (cases found at the crossings of the specification's ranges,
-`doc/crossings.md`).
+51 x 41 um, `doc/rt_frontend_layout.png`), DRC clean, LVS matched and simulated from its extraction in every bench.
+A real-number SystemVerilog model of the modulator (`model/`) runs around the same sequencer RTL in Icarus. It takes
+its parameters from a characterisation that the model bench runs at each corner and for each mismatch sample
+(`ruddytherm/characterise.py`, decks `benches/char_*.sp`): VBE and ΔVBE of the twelve element-matching states at 31
+temperatures with the real bias, the charge packets of integrator 1, the gain and offset of both OTAs and the
+comparator, and the kT/C noise of the sampling network from `.noise` (an estimate, carried as a seeded random term).
 
-The whole 240-cycle conversion meets both density rows at all three corners but takes about
-100 minutes of one thread a corner, against a ceiling of 35 CPU-min (`doc/failures/conversion_cpu_time.md`),
-so it runs outside the sign-off (`make conversion`). What is unmet or not built is listed, with
-its reason, in `signoff/pending`.
+The sequencer uses the bitstream-controlled element-matching order (`ORDER = 2`): ΔVBE cycles and VBE cycles each
+step through a rotation of their own. The specified order, and a permutation order mirrored about cycle 120, leave
+too much of the npn13G2 area mismatch after modulation (`doc/failures/element_matching_order.md`).
+
+Three configurations run in CI: signoff/ruddytherm.toml (every locked row, the model bench among them),
+signoff/frontend.toml (the drawn front end and its rotation error) and signoff/crossings.toml (the crossings of the
+specification's ranges and the crossed passive corners of the temperature error, `doc/crossings.md`). The whole
+240-cycle conversion runs outside the sign-off (`make conversion`), because one corner takes about 100 minutes of one
+thread. What is unmet or not built is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Schematic unless marked extracted, with rt_frontend extracted in every whole-circuit bench. Corners:
-tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, passives and hbt wcs) and fast_hot
-(ff, 3.6 V, 1.32 V, 105 °C, bcs). The tt figures and the loop margins come from single-bench runs
-(`make sim`) on the circuits of commit 8b35f4e. One run of `bash .ci/run` on a clean clone of commit
-16eecd4 gave the same worst cases: bias start-up 2.58 us, restart 3.76 us and exponent −1.059 at
-slow_cold, wake-up 21.25 us at tt and slow_cold (11.25 us at fast_hot), power-down current 0.061 uA
-at fast_hot, and the rotation error below.
+Corners: tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, passives and hbt wcs) and fast_hot (ff,
+3.6 V, 1.32 V, 105 °C, bcs). Blocks are schematic and rt_frontend is extracted in every bench.
+
+### Temperature error on the model
+
+Runs: `signoff sim signoff/ruddytherm.toml model --corner C` at each corner, commit 4e1a19a's model and
+characterisation. The readout curve T(count / W) is fitted once on the typical model without noise
+(`model/readout_curve.json`, `make readout-curve`, largest residual 0.096 °C). The trim code is the curve's count at
+27 °C less the mean of eight conversions there, applied through the trim pins.
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| largest error from −40 to 105 °C after the trim, with noise | ±2.0 °C (stretch ±1.0) | 0.17 °C | 0.82 °C | 0.36 °C |
+| trim code | −256 to 255 | 0 | 24 | −16 |
+| VBE and ΔVBE at the corner temperature, state mean | | 0.6893 V, 42.655 mV | 0.7748 V, 32.773 mV | 0.5856 V, 54.432 mV |
+| integrator-1 packet gains, ΔVBE and VBE | | 0.99947, 0.99890 | 0.99940, 0.99957 | 0.99979, 0.99784 |
+
+VBE falls below 0.65 V, the lower end of the range that the kit's npn13G2 model states, from about 60 °C up at every
+corner, so the hot end of VBE(T) is the model's extrapolation.
+
+Mismatch, 27 of 30 samples at tt (three stopped in the characterisation), mean + 3σ, the same run with each order:
+
+| order | temperature error | element-matching part (budget 0.25 °C) |
+|---|---|---|
+| specified | 2.85 °C | 3.00 °C |
+| permutation, mirrored about cycle 120 | 6.42 °C | 6.51 °C |
+| bitstream-controlled (the product's) | 0.78 °C | 0.29 °C |
+
+### Model against the transistors
+
+On a 24-cycle cut of the conversion at tt (specified order, schematic with the extracted front end), the model's
+bitstream equals the transistors' bit for bit. Integrator 1 agrees within 0.19% of its swing and integrator 2 within
+1.5% (0.59% with the cut's own VBE and vcm in the model). The remaining difference is a 0.5 mV step of integrator 1
+when its reset is released and a small charge trapped at the end of φ2, which the model does not carry.
+
+### Blocks and whole circuit
+
+Runs: single-bench runs (`make sim`) on the circuits of commit 8b35f4e, and one run of `bash .ci/run` on a clean clone
+of commit 16eecd4 for the corner columns. Wake-up was measured with the earlier ΔVBE reading.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 2.37 us | | | bias_startup |
-| bias restart after a power-down pulse | at most 20 us | 3.33 us | | | bias_startup |
+| bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 2.37 us | 2.58 us | | bias_startup |
+| bias restart after a power-down pulse | at most 20 us | 3.33 us | 3.76 us | | bias_startup |
 | bias current exponent d ln I / d ln R | −1.15 to −0.85 | −1.053 | −1.059 | −1.050 | bias_startup |
-| wake-up, pd release to the first cycle with ΔVBE within 0.1% | at most 40 us (stretch 20) | 21.25 us | | | wakeup |
+| wake-up, pd release to the first cycle with ΔVBE within 0.1% | at most 40 us (stretch 20) | 21.25 us | 21.25 us | 11.25 us | wakeup |
 | analog supply current while converting | at most 100 uA, at tt | 29.88 uA | | | current |
-| analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | 0.006 uA | | | current |
+| analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | | | 0.061 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 80.3° | 80.2° | 80.1° | ota_loop |
 | common-mode loop margin, worst OTA | at least 45° | 80.0° | 79.7° | 80.4° | ota_loop |
 | ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
@@ -52,8 +89,8 @@ at fast_hot, and the rotation error below.
 
 The single-state figure is dominated by the kit's npn13G2 area mismatch and includes self-heating.
 
-The whole conversion, schematic with the extracted front end, `signoff sim benches/long.toml
-conversion`, the three corners side by side, about 100 minutes of wall time each:
+The whole conversion, schematic with the extracted front end, `signoff sim benches/long.toml conversion`, the three
+corners side by side, about 100 minutes of wall time each, with the specified element-matching order:
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -63,11 +100,12 @@ conversion`, the three corners side by side, about 100 minutes of wall time each
 
 ## Commands
 
-Tools needed: ngspice, Verilator, KLayout with the kit's PCells, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit
+Tools needed: ngspice, Verilator, Icarus Verilog, KLayout with the kit's PCells, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit
 under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from
 `signoff` is signed off.
 
-    make conversion      # one whole conversion at the typical corner, outside CI; prints density
+    make conversion      # one whole conversion at the typical corner, outside CI; prints density and model_error
+    make readout-curve   # refits model/readout_curve.json on the typical corner's characterisation
     make sim BENCH=wakeup CORNER=slow_cold    # one bench at one corner
     make layout          # the front end's GDS into build/gds
     make crossings       # each block's shortest bench at the crossings, outside CI
