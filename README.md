@@ -23,7 +23,9 @@ comparator, and the kT/C noise of the sampling network from `.noise` (an estimat
 
 The sequencer uses the bitstream-controlled element-matching order (`ORDER = 2`): ΔVBE cycles and VBE cycles each
 step through a rotation of their own. The specified order, and a permutation order mirrored about cycle 120, leave
-too much of the npn13G2 area mismatch after modulation (`doc/failures/element_matching_order.md`).
+too much of the npn13G2 area mismatch after modulation (`doc/failures/element_matching_order.md`). The model and its
+characterisation are described in `doc/model.md`. The rotation-error bench still drives the specified order, because
+one of its 30 samples stopped with the bitstream-controlled order's drive (`signoff/pending`).
 
 Three configurations run in CI: signoff/ruddytherm.toml (every locked row, the model bench among them),
 signoff/frontend.toml (the drawn front end and its rotation error) and signoff/crossings.toml (the crossings of the
@@ -38,8 +40,8 @@ Corners: tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, pas
 
 ### Temperature error on the model
 
-Runs: `signoff sim signoff/ruddytherm.toml model --corner C` at each corner, commit 4e1a19a's model and
-characterisation. The readout curve T(count / W) is fitted once on the typical model without noise
+Runs: `signoff sim signoff/ruddytherm.toml model --corner C` at each corner, on the working tree just before commit
+4e1a19a. The readout curve T(count / W) is fitted once on the typical model without noise
 (`model/readout_curve.json`, `make readout-curve`, largest residual 0.096 °C). The trim code is the curve's count at
 27 °C less the mean of eight conversions there, applied through the trim pins.
 
@@ -49,6 +51,10 @@ characterisation. The readout curve T(count / W) is fitted once on the typical m
 | trim code | −256 to 255 | 0 | 24 | −16 |
 | VBE and ΔVBE at the corner temperature, state mean | | 0.6893 V, 42.655 mV | 0.7748 V, 32.773 mV | 0.5856 V, 54.432 mV |
 | integrator-1 packet gains, ΔVBE and VBE | | 0.99947, 0.99890 | 0.99940, 0.99957 | 0.99979, 0.99784 |
+
+At the crossed passive corners (signoff/crossings.toml, clean-clone run of commit b88cb47) the nominal error is
+1.69 °C at hbt wcs with res bcs and 1.25 °C at hbt bcs with res wcs. With mismatch the runs that finished gave
+2.24 °C (28 samples) and 1.89 °C (30 samples) at mean + 3σ, so the first crossed corner misses the limit.
 
 VBE falls below 0.65 V, the lower end of the range that the kit's npn13G2 model states, from about 60 °C up at every
 corner, so the hot end of VBE(T) is the model's extrapolation.
@@ -83,7 +89,7 @@ of commit 16eecd4 for the corner columns. Wake-up was measured with the earlier 
 | analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | | | 0.061 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 80.3° | 80.2° | 80.1° | ota_loop |
 | common-mode loop margin, worst OTA | at least 45° | 80.0° | 79.7° | 80.4° | ota_loop |
-| ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
+| ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end, read at both integrating instants (clean-clone run of b88cb47) | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
 | ΔVBE error of a single state, mean ± 3σ of 30 samples, extracted front end | reported | −20.2% to +20.6% | | | frontend_mismatch |
 | rt_frontend area, extracted wiring | | 2,084 um², 196 fF | | | signoff/frontend.toml |
 
