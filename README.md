@@ -77,14 +77,14 @@ when its reset is released and a small charge trapped at the end of φ2, which t
 ### Blocks and whole circuit
 
 Runs: single-bench runs (`make sim`) on the circuits of commit 8b35f4e, and one run of `bash .ci/run` on a clean clone
-of commit 16eecd4 for the corner columns. Wake-up was measured with the earlier ΔVBE reading.
+of commit 16eecd4 for the corner columns, except where a row names another run.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 2.37 us | 2.58 us | | bias_startup |
 | bias restart after a power-down pulse | at most 20 us | 3.33 us | 3.76 us | | bias_startup |
 | bias current exponent d ln I / d ln R | −1.15 to −0.85 | −1.053 | −1.059 | −1.050 | bias_startup |
-| wake-up, pd release to the first cycle with ΔVBE within 0.1% | at most 40 us (stretch 20) | 21.25 us | 21.25 us | 11.25 us | wakeup |
+| wake-up, pd release to the first cycle with ΔVBE within 0.1%, read at both integrating instants (clean-clone run of b88cb47) | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
 | analog supply current while converting | at most 100 uA, at tt | 29.88 uA | | | current |
 | analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | | | 0.061 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 80.3° | 80.2° | 80.1° | ota_loop |
