@@ -96,7 +96,8 @@ of commit 16eecd4 for the corner columns, except where a row names another run.
 The single-state figure is dominated by the kit's npn13G2 area mismatch and includes self-heating.
 
 The whole conversion, schematic with the extracted front end, `signoff sim benches/long.toml conversion`, the three
-corners side by side, about 100 minutes of wall time each, with the specified element-matching order:
+corners side by side, 144 minutes of wall time with a clean-clone CI run beside them, with the bitstream-controlled
+order of commit 4e1a19a (the specified order had given the same counts):
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
