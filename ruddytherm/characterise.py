@@ -74,13 +74,6 @@ def printed(text, name):
     return value
 
 
-def _bare(name):
-    name = name.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
 def _edges_falling(time, signal):
     low, high = float(np.min(signal)), float(np.max(signal))
     if high - low < 0.1:
