@@ -59,6 +59,12 @@ xlib_cmp ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.6
 
 .option klu noopiter itl2=20 gminfactor=4
 
+* Up to 200 Newton iterations a point (itl2, default 50) and 500 for a first operating point (itl1).
+* A change of state at 105 C took more than 50 in one fast_hot mismatch sample; the gmin and
+* source stepping that followed failed, and the transient start that then passed left the states
+* after it 0.5 mV off their own curves (the sweep's smoothness check now stops such a run).
+.option itl1=500 itl2=200
+
 .control
 set num_threads=1
 set wr_singlescale

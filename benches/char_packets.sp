@@ -1,15 +1,17 @@
 * ruddytherm characterisation: rt_sc1 charge packets from the real front end into integrator 1
 
 * SUPPLY
-* The summing and CMFB nodes have no DC path, so the run starts from a 1 us supply ramp (tran uic).
-* The ramp is written point by point every 50 ns, because every point is a breakpoint that holds the
+* The summing and CMFB nodes have no DC path, so the run starts from a 3 us supply ramp (tran uic).
+* The ramp is written point by point every 150 ns, because every point is a breakpoint that holds the
 * time step through the bias start-up. With a plain two-point ramp one mismatch sample stopped at
 * 1.07 us in a front-end npn13G2 ('timestep too small'), and a start from an operating point failed
-* in another.
+* in another. A 1 us ramp in 50 ns points then stopped three of 150 mismatch runs just after the ramp,
+* as the bias came up (tt sample 28, hbt wcs with res bcs samples 23 and 25); the 3 us ramp passed
+* those and the three earlier ones, and the bias is up well inside the reset cycle.
 vsupply supply 0 pwl(
-+ 0.00u 0 0.05u {vdd*0.05} 0.10u {vdd*0.10} 0.15u {vdd*0.15} 0.20u {vdd*0.20} 0.25u {vdd*0.25} 0.30u {vdd*0.30}
-+ 0.35u {vdd*0.35} 0.40u {vdd*0.40} 0.45u {vdd*0.45} 0.50u {vdd*0.50} 0.55u {vdd*0.55} 0.60u {vdd*0.60} 0.65u {vdd*0.65}
-+ 0.70u {vdd*0.70} 0.75u {vdd*0.75} 0.80u {vdd*0.80} 0.85u {vdd*0.85} 0.90u {vdd*0.90} 0.95u {vdd*0.95} 1.00u {vdd})
++ 0.00u 0 0.15u {vdd*0.05} 0.30u {vdd*0.10} 0.45u {vdd*0.15} 0.60u {vdd*0.20} 0.75u {vdd*0.25} 0.90u {vdd*0.30}
++ 1.05u {vdd*0.35} 1.20u {vdd*0.40} 1.35u {vdd*0.45} 1.50u {vdd*0.50} 1.65u {vdd*0.55} 1.80u {vdd*0.60} 1.95u {vdd*0.65}
++ 2.10u {vdd*0.70} 2.25u {vdd*0.75} 2.40u {vdd*0.80} 2.55u {vdd*0.85} 2.70u {vdd*0.90} 2.85u {vdd*0.95} 3.00u {vdd})
 rsupply supply vdda 10
 
 * POWER-DOWN

@@ -34,6 +34,42 @@ def transistor_count(log):
     return int(count)
 
 
+def deck_header(folder):
+    """The header of the conversion's own deck, written where the characterisation can include it.
+
+    A deck bench's post script is not given a header file: the deck carries its kit lines, options,
+    temperature and supplies above its netlist include, and those lines are the corner that the
+    characterisation must see."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasurementError(f"{deck}: no deck of the conversion")
+    lines = deck.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        if re.match(r"\s*\.include\s+\S*cells\.spice\s*$", line, re.IGNORECASE):
+            break
+    else:
+        raise MeasurementError(f"{deck}: no netlist include, so its header can't be told from its circuit")
+    if not any(re.match(r"\s*\.lib\s", line, re.IGNORECASE) for line in lines[:number]):
+        raise MeasurementError(f"{deck}: no kit library above the netlist include")
+    header = folder / "model" / "header.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text("\n".join(lines[:number]) + "\n")
+    return header
+
+
+def corner_files(folder):
+    """SIGNOFF_HEADER and SIGNOFF_NETLIST for the characterisation, from the environment where they name files."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not Path(header).is_file():
+        os.environ["SIGNOFF_HEADER"] = str(deck_header(folder))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        cells = folder / "cells.spice"
+        if not cells.is_file():
+            raise MeasurementError(f"{cells}: no netlist of the conversion")
+        os.environ["SIGNOFF_NETLIST"] = str(cells)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruddytherm.agreement", description=__doc__)
     parser.add_argument("log", help="the conversion deck's output, with its count and density")
@@ -46,6 +82,7 @@ def main(argv=None):
         return 1
     try:
         count = transistor_count(args.log)
+        corner_files(folder)
         characterisation = characterise(folder / "model")
         sample = int(os.environ.get("SIGNOFF_SEED") or 0)
         (_, _, model_count), = model.run(characterisation, [(temp_c, 0, 1)], PRODUCT_ORDER, noise_seed(sample),

@@ -19,6 +19,10 @@ from .waveform import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DECKS = ["char_frontend.sp", "char_packets.sp", "char_ota.sp", "char_noise.sp"]  # char_ota.sp holds the comparator
+# Decks whose first operating point starts, under mismatch, from the corner's circuit without mismatch. At
+# slow_cold and fast_hot about one sample in four found no operating point in char_ota.sp from a plain start
+# (gmin and source stepping and the transient start all failed), while the nominal circuit converges there.
+NODESET_DECKS = ["char_ota.sp"]
 
 STATES = 12
 SOURCES = 6
@@ -34,7 +38,9 @@ PACKET_CYCLES = [("dvbe", 0), ("vbe", 1), ("vbe", 0), ("dvbe", 1)]  # cycles 1 t
 CYCLE = 10e-6
 SAMPLE_GUARD = 10e-9               # read the nodes this long before a phase ends
 UNIT_RAMP = (1.2e-6, 1.8e-6, 1e6)  # window and slope (V/s) of the unit capacitor's ramp
-GAIN_RANGE = (0.8, 1.2)
+GAIN_DRAWN = (0.8, 1.2)            # packet gains of a network drawn as designed; outside, a note
+GAIN_POSSIBLE = (0.25, 4.0)        # outside, the reading is not a packet of this network at all
+SMOOTH = 20e-6                     # V, largest second difference of a node along the 1 C sweep
 SAME_DIE = 0.2e-3                  # V, VBE of state 0 in the packet run against the DC sweep
 
 # ngspice reports that void a run. A singular matrix or a failed gmin method on the way to an operating point
@@ -110,6 +116,15 @@ def frontend(table, corner_temp):
             dvbe[row, state] = five - unit
             if state == 0:
                 vcm[row] = table["vcm"][index]
+    for state in range(STATES):
+        rows = np.nonzero(np.abs(states - state) < 1e-6)[0]
+        rows = rows[np.argsort(temps[rows])]
+        for node in ("qa", "qb"):
+            bend = np.abs(np.diff(table[node][rows], 2))
+            if len(bend) and np.max(bend) > SMOOTH:
+                low, high = temps[rows][np.argmax(bend)], temps[rows][np.argmax(bend) + 2]
+                raise MeasurementError(f"state {state}: {node} bends by {np.max(bend) * 1e6:.1f} uV between {low:g} and "
+                                       f"{high:g} C in the 1 C sweep, so a point is off the circuit's solution")
     if np.any(dvbe <= 0):
         raise MeasurementError(f"ΔVBE reads {np.min(dvbe) * 1e3:.3f} mV in some state: the five-unit node is not above "
                                "the unit node (ratio swapped, or states read the wrong way)")
@@ -202,11 +217,20 @@ def packets(table, ota1_gain):
         "vbe_v": vbe,
     }
     for name in ("dvbe_gain", "vbe_gain"):
-        if not GAIN_RANGE[0] <= result[name] <= GAIN_RANGE[1]:
-            raise MeasurementError(f"{name} reads {result[name]:.5f}, outside {GAIN_RANGE[0]} to {GAIN_RANGE[1]}")
+        if not GAIN_POSSIBLE[0] <= result[name] <= GAIN_POSSIBLE[1]:
+            raise MeasurementError(f"{name} reads {result[name]:.5f}, outside {GAIN_POSSIBLE[0]} to {GAIN_POSSIBLE[1]}: "
+                                   "not a packet of this network")
     # The chopper turns OTA 1's offset over with the order, so the orders differ by twice its share of a cycle.
     chop = np.mean([found[kind, 0][0] - found[kind, 1][0] for kind in ("dvbe", "vbe")])
     return result, float(chop / (2 * feedback * HALF_UNITS / FEEDBACK_UNITS))
+
+
+def gain_notes(packet):
+    """A note for each packet gain away from the drawn network's ratio. The model takes the gain as measured, so the
+    temperature error then shows what it does."""
+    return [f"note: {name} reads {packet[name]:.4f}, outside {GAIN_DRAWN[0]} to {GAIN_DRAWN[1]}: rt_sc1's units are not "
+            "in their drawn ratio" for name in ("dvbe_gain", "vbe_gain")
+            if not GAIN_DRAWN[0] <= packet[name] <= GAIN_DRAWN[1]]
 
 
 def same_die(vbe, packet, corner_temp):
@@ -265,8 +289,8 @@ def noise(text, spectrum):
 
 # RUNNING THE DECKS
 
-def run_copy(deck, folder, header, netlist):
-    """The deck with the header and netlist included after its title line."""
+def run_copy(deck, folder, header, netlist, extra=None):
+    """The deck with the header and netlist (and any extra file) included after its title line."""
     lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{deck}: the first line is not a title")
@@ -274,8 +298,51 @@ def run_copy(deck, folder, header, netlist):
         if re.match(r"\s*\.(include|inc|lib)\b", line, re.IGNORECASE):
             raise MeasurementError(f"{deck}: holds its own {line.split()[0]} line")
     copy = Path(folder) / Path(deck).name
-    copy.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n")
+    includes = [f".include {header}", f".include {netlist}"] + ([f".include {extra}"] if extra else [])
+    copy.write_text("\n".join([lines[0], *includes, *lines[1:]]) + "\n")
     return copy
+
+
+MISMATCH_LIB = re.compile(r"^(\s*\.lib\s+\S+\s+\S+)_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
+NODE_VALUE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def nominal_header(header, folder):
+    """The header with each mismatch section of the kit replaced by the same corner's section without
+    mismatch, or None if it draws no mismatch."""
+    text = Path(header).read_text()
+    if not MISMATCH_LIB.search(text):
+        return None
+    nominal = Path(folder) / "nominal_header.spice"
+    nominal.write_text(MISMATCH_LIB.sub(r"\1", text))
+    return nominal
+
+
+def nodeset(deck, folder, header, netlist):
+    """.nodeset lines of every circuit node at the operating point of the deck's circuit under the given
+    header. The deck's .control block is replaced by an operating point. Device-internal nodes, branch
+    currents and the nodes of the deck's own voltage sources are left out: those sources set them, and
+    KLU refuses a nodeset on a node that has no conductance of its own in the matrix."""
+    text = Path(deck).read_text()
+    start, end = text.find("\n.control"), text.find("\n.endc")
+    if start < 0 or end < start:
+        raise MeasurementError(f"{deck}: no .control block")
+    name = Path(deck).stem + "_nominal.sp"
+    source = Path(folder) / (name + ".in")
+    source.write_text(text[:start] + "\n.control\nset num_threads=1\nop\nprint all > nominal_op.txt\n" + text[end:])
+    copy = run_copy(source, folder, header, netlist)
+    copy = copy.rename(copy.with_name(name))
+    simulate(copy)
+    values = NODE_VALUE.findall((Path(folder) / "nominal_op.txt").read_text())
+    driven = {node.lower() for line in text.splitlines() if re.match(r"[vb]\S*\s", line, re.IGNORECASE)
+              for node in line.split()[1:3]}
+    lines = [f".nodeset v({node})={value}" for node, value in values if "#" not in node and node.lower() not in driven]
+    if len(lines) < 50:
+        raise MeasurementError(f"{copy.name}: only {len(lines)} node voltages at the operating point")
+    out = Path(folder) / (Path(deck).stem + "_nodeset.spice")
+    out.write_text("* operating point of the circuit without mismatch, as the start of the one with it\n"
+                   + "\n".join(lines) + "\n")
+    return out
 
 
 def simulate(copy):
@@ -316,9 +383,13 @@ def characterise(out):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     logs = {}
+    nominal = nominal_header(env["SIGNOFF_HEADER"], folder)
     for deck in DECKS:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        copy = run_copy(BENCHES / deck, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        start = None
+        if nominal and deck in NODESET_DECKS:
+            start = nodeset(BENCHES / deck, folder, nominal, env["SIGNOFF_NETLIST"])
+        copy = run_copy(BENCHES / deck, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], start)
         logs[deck] = simulate(copy)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -333,6 +404,7 @@ def characterise(out):
         read_table(folder / "packets.txt", ["y1p", "y1n", "xsc1.v5", "xsc1.v1", "phi1", "phi2", "i(vcu)"]),
         ota1["dc_gain"])
     same_die(vbe, packet, env["temp"])
+    notes += gain_notes(packet)
     offset = comparator(read_table(folder / "comparator.txt", ["xcmp.xa", "xcmp.xb"]))
     sampling = noise(logs["char_noise.sp"], read_table(folder / "noise.txt", ["onoise_spectrum"]))
 

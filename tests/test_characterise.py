@@ -31,7 +31,7 @@ def difference(temp, state):
     return 42.6e-3 * (temp + 273.15) / 300.15 + 0.05e-3 * state
 
 
-def frontend_table(tmp_path, swap_columns=False, drop=None, current=6e-6, offset=0.0):
+def frontend_table(tmp_path, swap_columns=False, drop=None, current=6e-6, offset=0.0, jump=None):
     """The sweep as char_frontend.sp writes it: 105 C down to -40 C in 1 C steps, for each state."""
     rows = []
     for state in range(12):
@@ -39,6 +39,8 @@ def frontend_table(tmp_path, swap_columns=False, drop=None, current=6e-6, offset
             if drop == (state, temp):
                 continue
             unit = unit_node(temp, state) + offset
+            if jump and jump[0] == state and temp == jump[1]:
+                unit += jump[2]
             five = unit + difference(temp, state)
             qa, qb = (unit, five) if state < 6 else (five, unit)
             if swap_columns:
@@ -75,6 +77,12 @@ def test_frontend_missing_point_fails(tmp_path):
 def test_frontend_without_bias_current_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not at its operating point"):
         characterise.frontend(frontend_table(tmp_path, current=1e-9), 27)
+
+
+def test_frontend_point_off_its_curve_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="state 3: qa bends by 500.0 uV between 103 and 105 C"):
+        characterise.frontend(frontend_table(tmp_path, jump=(3, 105, 0.5e-3)), 27)
+    characterise.frontend(frontend_table(tmp_path, jump=(3, 105, 5e-6)), 27)
 
 
 def test_frontend_notes_the_hot_end(tmp_path):
@@ -282,3 +290,33 @@ def test_decks_must_draw_the_same_die():
     characterise.same_die(vbe, {"vbe_v": 0.70005}, 27)
     with pytest.raises(MeasurementError, match="same die"):
         characterise.same_die(vbe, {"vbe_v": 0.7025}, 27)
+
+
+def test_nominal_header_drops_the_mismatch_sections(tmp_path):
+    header = write_text(tmp_path / "header.spice", "* ss sample 3\n.lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+                                                   ".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n.lib /kit/cornerDIO.lib dio_ss\n"
+                                                   ".option seed=3\n.temp -40\n")
+    nominal = characterise.nominal_header(header, tmp_path)
+    assert nominal.read_text() == ("* ss sample 3\n.lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerHBT.lib hbt_wcs\n"
+                                   ".lib /kit/cornerDIO.lib dio_ss\n.option seed=3\n.temp -40\n")
+    plain = write_text(tmp_path / "plain.spice", "* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n")
+    assert characterise.nominal_header(plain, tmp_path) is None
+
+
+def test_nodeset_holds_the_circuit_nodes_and_not_the_sources(tmp_path):
+    deck = write_text(tmp_path / "char_x.sp", "* divider\nvin a 0 2\nr1 a b 1k\nr2 b 0 1k\nxd b c half\n"
+                                              ".subckt half p q\nr3 p q 1k\nr4 q 0 1k\n.ends\n"
+                                              ".control\ndc vin 0 1 1\n.endc\n.end\n")
+    header = write_text(tmp_path / "header.spice", "* header\n")
+    netlist = write_text(tmp_path / "cells.spice", "* cells\n")
+    with pytest.raises(MeasurementError, match="only 2 node voltages"):
+        characterise.nodeset(deck, tmp_path, header, netlist)
+    lines = (tmp_path / "nominal_op.txt").read_text()
+    assert "a = " in lines and "b = " in lines
+
+
+
+def test_packet_gain_away_from_the_drawn_ratio_is_noted():
+    assert characterise.gain_notes({"dvbe_gain": 0.998, "vbe_gain": 1.004}) == []
+    notes = characterise.gain_notes({"dvbe_gain": 0.998, "vbe_gain": 1.49})
+    assert len(notes) == 1 and notes[0].startswith("note: vbe_gain reads 1.4900")

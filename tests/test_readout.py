@@ -100,3 +100,21 @@ def test_transistor_count_fails_on_disagreeing_figures(tmp_path):
     log.write_text("count = 61x5\ndensity = 0.4260\n")
     with pytest.raises(MeasurementError, match="not a number"):
         agreement.transistor_count(log)
+
+
+def test_header_taken_from_the_conversion_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt, 3.3 V, 27 C\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n"
+                                     ".param vdd=3.3\n.include cells.spice\nxdut a b rt_top\n.end\n")
+    header = agreement.deck_header(tmp_path)
+    assert header.read_text() == "* run at tt, 3.3 V, 27 C\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+
+
+def test_header_fails_without_a_netlist_include_or_kit(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.lib /kit/a.lib mos_tt\nxdut a b rt_top\n.end\n")
+    with pytest.raises(MeasurementError, match="no netlist include"):
+        agreement.deck_header(tmp_path)
+    (tmp_path / "run.sp").write_text("* run\n.temp 27\n.include cells.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="no kit library"):
+        agreement.deck_header(tmp_path)
+    with pytest.raises(MeasurementError, match="no deck"):
+        agreement.deck_header(tmp_path / "absent")

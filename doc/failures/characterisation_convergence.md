@@ -22,6 +22,23 @@ were written, at tt, slow_cold, fast_hot or in a tt mismatch sample.
   it reordered at every factorisation, and KLU found no operating point there. Sparse with pivtol=1e-16 gives the
   same solution in 6 s.
 
+- In the clean-clone sign-off of the earlier decks, 21 of 150 mismatch runs stopped (90 on the locked corners, 60 at
+  the crossed passives). Each was rerun by hand from its saved header and netlist:
+  - 18 stopped in the OTA and comparator deck at slow_cold and fast_hot: no operating point from a plain start (gmin
+    stepping, source stepping and ngspice's transient start all failed, with a self-heating NaN in a front-end
+    npn13G2). More Newton iterations (itl1=500) did not help. The same deck without mismatch converges there in about
+    2,000 iterations, so under mismatch the deck now starts from that operating point: the characterisation runs it
+    once with the kit's sections without mismatch and passes every circuit node to the mismatch run as a .nodeset
+    (nodes that the deck's own sources set are left out, as KLU refuses them). All 18 then passed. ngspice's transient
+    start is not taken as an answer: with the 100 GH test inductors it gave an OTA gain of 117 against 26,000.
+  - 3 stopped in the packet transient just after the 1 us ramp (tt sample 28; hbt wcs with res bcs, samples 23 and 25).
+    Slower or faster ramps, trap integration and a larger gmin were tried on six samples; the 3 us ramp in 150 ns
+    points passed all six and is now used.
+  - One fast_hot sample then stopped in the front-end sweep at state 2, 105 °C: the change of state took more than
+    the 50 Newton iterations that a DC sweep point is given, gmin and source stepping failed, and the transient start
+    that passed left every later state 0.5 mV off its own curve at 105 °C. With itl2=200 the point converges directly.
+    The sweep is now checked for smoothness: a second difference above 20 uV along the 1 °C steps stops the run.
+
 ## Still open
 
 In the sign-off about one mismatch sample in ten still stops, in the OTA and comparator deck (no operating point, a
