@@ -58,12 +58,13 @@ xlib_ota2 ib_ota2 ib_ota2 vdda vdda sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=
 xlib_cmp ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .option klu noopiter itl2=20 gminfactor=4
-
-* Up to 200 Newton iterations a point (itl2, default 50) and 500 for a first operating point (itl1).
-* A change of state at 105 C took more than 50 in one fast_hot mismatch sample; the gmin and
-* source stepping that followed failed, and the transient start that then passed left the states
-* after it 0.5 mV off their own curves (the sweep's smoothness check now stops such a run).
-.option itl1=500 itl2=200
+* KLU, gmin stepping from the start of each operating point, and 20 Newton iterations a sweep point
+* passed 149 of 150 saved mismatch runs and every corner without mismatch, with every point on its
+* curve. One fast_hot mismatch sample found no point after a change of state at 105 C. Where these
+* options find no point, the characterisation runs the deck again with Sparse, 500 iterations for a
+* first point, 200 a sweep point and gminfactor 10 (ruddytherm/characterise.py, RETRY), which
+* passed that sample. Neither setting alone passed every run: Sparse with those iterations (and
+* direct Newton first) failed slow_cold without mismatch, and KLU with 200 a point failed in ten.
 
 .control
 set num_threads=1

@@ -23,6 +23,10 @@ DECKS = ["char_frontend.sp", "char_packets.sp", "char_ota.sp", "char_noise.sp"] 
 # slow_cold and fast_hot about one sample in four found no operating point in char_ota.sp from a plain start
 # (gmin and source stepping and the transient start all failed), while the nominal circuit converges there.
 NODESET_DECKS = ["char_ota.sp"]
+# Options that a deck runs with a second time when its own find no operating point, placed after its own.
+# Either setting fails at some corner or sample where the other passes (see the deck); the sweep's
+# smoothness and bias checks judge the run that passes.
+RETRY = {"char_frontend.sp": ".option sparse itl1=500 itl2=200 gminfactor=10"}
 
 STATES = 12
 SOURCES = 6
@@ -40,7 +44,8 @@ SAMPLE_GUARD = 10e-9               # read the nodes this long before a phase end
 UNIT_RAMP = (1.2e-6, 1.8e-6, 1e6)  # window and slope (V/s) of the unit capacitor's ramp
 GAIN_DRAWN = (0.8, 1.2)            # packet gains of a network drawn as designed; outside, a note
 GAIN_POSSIBLE = (0.25, 4.0)        # outside, the reading is not a packet of this network at all
-SMOOTH = 20e-6                     # V, largest second difference of a node along the 1 C sweep
+SMOOTH = 3e-6                      # V, largest second difference of a node along the 1 C sweep (about 1 uV
+                                   # from VBE's own curvature; a point that failed to converge was 16 uV off)
 SAME_DIE = 0.2e-3                  # V, VBE of state 0 in the packet run against the DC sweep
 
 # ngspice reports that void a run. A singular matrix or a failed gmin method on the way to an operating point
@@ -289,8 +294,9 @@ def noise(text, spectrum):
 
 # RUNNING THE DECKS
 
-def run_copy(deck, folder, header, netlist, extra=None):
-    """The deck with the header and netlist (and any extra file) included after its title line."""
+def run_copy(deck, folder, header, netlist, extra=None, options=None):
+    """The deck with the header and netlist (and any extra file) included after its title line, and any further
+    options placed just before its .control block."""
     lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{deck}: the first line is not a title")
@@ -299,7 +305,13 @@ def run_copy(deck, folder, header, netlist, extra=None):
             raise MeasurementError(f"{deck}: holds its own {line.split()[0]} line")
     copy = Path(folder) / Path(deck).name
     includes = [f".include {header}", f".include {netlist}"] + ([f".include {extra}"] if extra else [])
-    copy.write_text("\n".join([lines[0], *includes, *lines[1:]]) + "\n")
+    body = lines[1:]
+    if options:
+        starts = [number for number, line in enumerate(body) if line.strip().lower() == ".control"]
+        if not starts:
+            raise MeasurementError(f"{deck}: no .control block to place the options before")
+        body = body[:starts[0]] + [options] + body[starts[0]:]
+    copy.write_text("\n".join([lines[0], *includes, *body]) + "\n")
     return copy
 
 
@@ -384,13 +396,24 @@ def characterise(out):
     folder.mkdir(parents=True)
     logs = {}
     nominal = nominal_header(env["SIGNOFF_HEADER"], folder)
+    retries = []
     for deck in DECKS:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = None
         if nominal and deck in NODESET_DECKS:
             start = nodeset(BENCHES / deck, folder, nominal, env["SIGNOFF_NETLIST"])
         copy = run_copy(BENCHES / deck, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], start)
-        logs[deck] = simulate(copy)
+        try:
+            logs[deck] = simulate(copy)
+        except MeasurementError as error:
+            if deck not in RETRY:
+                raise
+            retries.append(f"note: {deck} found no operating point with its own options ({error}); it ran again with "
+                           f"'{RETRY[deck]}'")
+            copy.rename(copy.with_suffix(".first.sp"))
+            copy.with_suffix(".log").rename(copy.with_suffix(".first.log"))
+            copy = run_copy(BENCHES / deck, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], start, RETRY[deck])
+            logs[deck] = simulate(copy)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         iterations = re.findall(r"Total iterations = (\d+)", logs[deck])
@@ -404,7 +427,7 @@ def characterise(out):
         read_table(folder / "packets.txt", ["y1p", "y1n", "xsc1.v5", "xsc1.v1", "phi1", "phi2", "i(vcu)"]),
         ota1["dc_gain"])
     same_die(vbe, packet, env["temp"])
-    notes += gain_notes(packet)
+    notes += gain_notes(packet) + retries
     offset = comparator(read_table(folder / "comparator.txt", ["xcmp.xa", "xcmp.xb"]))
     sampling = noise(logs["char_noise.sp"], read_table(folder / "noise.txt", ["onoise_spectrum"]))
 

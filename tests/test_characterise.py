@@ -82,7 +82,7 @@ def test_frontend_without_bias_current_fails(tmp_path):
 def test_frontend_point_off_its_curve_fails(tmp_path):
     with pytest.raises(MeasurementError, match="state 3: qa bends by 500.0 uV between 103 and 105 C"):
         characterise.frontend(frontend_table(tmp_path, jump=(3, 105, 0.5e-3)), 27)
-    characterise.frontend(frontend_table(tmp_path, jump=(3, 105, 5e-6)), 27)
+    characterise.frontend(frontend_table(tmp_path, jump=(3, 105, 1e-6)), 27)
 
 
 def test_frontend_notes_the_hot_end(tmp_path):
@@ -320,3 +320,13 @@ def test_packet_gain_away_from_the_drawn_ratio_is_noted():
     assert characterise.gain_notes({"dvbe_gain": 0.998, "vbe_gain": 1.004}) == []
     notes = characterise.gain_notes({"dvbe_gain": 0.998, "vbe_gain": 1.49})
     assert len(notes) == 1 and notes[0].startswith("note: vbe_gain reads 1.4900")
+
+
+def test_run_copy_places_further_options_before_the_control_block(tmp_path):
+    deck = write_text(tmp_path / "char_x.sp", "* title\nr1 a 0 1k\n.option klu itl2=200\n.control\nop\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lines = characterise.run_copy(deck, folder, "h.spice", "n.spice", options=".option itl2=20").read_text().splitlines()
+    assert lines[3:7] == ["r1 a 0 1k", ".option klu itl2=200", ".option itl2=20", ".control"]
+    with pytest.raises(MeasurementError, match="no .control block"):
+        characterise.run_copy(write_text(tmp_path / "char_y.sp", "* title\nr1 a 0 1k\n"), folder, "h", "n", options="x")

@@ -34,14 +34,16 @@ were written, at tt, slow_cold, fast_hot or in a tt mismatch sample.
   - 3 stopped in the packet transient just after the 1 us ramp (tt sample 28; hbt wcs with res bcs, samples 23 and 25).
     Slower or faster ramps, trap integration and a larger gmin were tried on six samples; the 3 us ramp in 150 ns
     points passed all six and is now used.
-  - One fast_hot sample then stopped in the front-end sweep at state 2, 105 °C: the change of state took more than
-    the 50 Newton iterations that a DC sweep point is given, gmin and source stepping failed, and the transient start
-    that passed left every later state 0.5 mV off its own curve at 105 °C. With itl2=200 the point converges directly.
-    The sweep is now checked for smoothness: a second difference above 20 uV along the 1 °C steps stops the run.
+  - One fast_hot sample stopped in the front-end sweep at state 2, 105 °C: after the change of state no operating
+    point converged, and ngspice's transient start, which then passed, left every later state 0.5 mV off its own
+    curve at 105 °C. Three settings were run over all 155 saved runs: the deck's KLU with gmin stepping first and 20
+    iterations a point failed that one sample only; KLU with 200 iterations a point failed ten and left a point 16 uV
+    off its curve in another; Sparse with 500 and 200 iterations failed only slow_cold without mismatch. The deck
+    keeps the first setting, and the characterisation runs it again with Sparse and more iterations where it finds
+    no point, with a note in its output. The sweep is now checked for smoothness: a second difference above 3 uV
+    along the 1 °C steps stops the run (VBE's own curvature gives about 1 uV).
 
 ## Still open
 
-In the sign-off about one mismatch sample in ten still stops, in the OTA and comparator deck (no operating point, a
-front-end npn13G2 named) or in the packet transient, so the rows with mismatch on the model are listed in
-`signoff/pending`. The whole characterisation takes about 27 s of one thread at tt on a quiet machine and 35 to 52 s
-under load.
+The whole characterisation takes about 27 s of one thread at tt on a quiet machine and 35 to 65 s under load, with
+about 5 s more under mismatch for the nominal operating point of the OTA deck.
