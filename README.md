@@ -74,6 +74,17 @@ bitstream equals the transistors' bit for bit. Integrator 1 agrees within 0.19% 
 1.5% (0.59% with the cut's own VBE and vcm in the model). The remaining difference is a 0.5 mV step of integrator 1
 when its reset is released and a small charge trapped at the end of φ2, which the model does not carry.
 
+On the whole 240-cycle conversions below (bitstream-controlled order), the conversion's agreement script
+(`ruddytherm/agreement.py`, the bench's post step) characterises the blocks of the same run folder, runs the model
+on one conversion from reset at the corner's temperature and prints |ρ transistors − ρ model|. In that run the
+script stopped, because a deck bench's post step gets no header file; it now takes the header from the conversion's
+own deck, and was run again by hand on the three saved run folders:
+
+| figure | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| count, transistors / model | | 6,185 / 6,188 | 4,883 / 4,886 | 7,662 / 7,660 |
+| model_error, \|ρ transistors − ρ model\| | at most 0.002 | 0.000207 | 0.000207 | 0.000138 |
+
 ### Blocks and whole circuit
 
 Runs: single-bench runs (`make sim`) on the circuits of commit 8b35f4e, and one run of `bash .ci/run` on a clean clone
@@ -111,7 +122,7 @@ Tools needed: ngspice, Verilator, Icarus Verilog, KLayout with the kit's PCells,
 under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from
 `signoff` is signed off.
 
-    make conversion      # one whole conversion at the typical corner, outside CI; prints density and model_error
+    make conversion CORNER=tt   # one whole conversion at one corner, outside CI; prints density and model_error
     make readout-curve   # refits model/readout_curve.json on the typical corner's characterisation
     make sim BENCH=wakeup CORNER=slow_cold    # one bench at one corner
     make layout          # the front end's GDS into build/gds
