@@ -217,9 +217,9 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - may exceed ±2.0 °C
      - The model runs with the per-state VBE and ΔVBE of each mismatch sample of the extracted front end for each of
        three orders. At tt the specified order gave 2.85 °C (mean + 3σ) and the permutation order 6.42 °C, so the
-       product uses the bitstream-controlled order, 0.78 °C. Its element-matching part is 0.29 °C, over the 0.25 °C
-       line by 0.04 °C; more transistor units a side is the remaining lever
-       (``doc/failures/element_matching_order.md``).
+       product uses the bitstream-controlled order, 0.78 °C (27 samples). With all 30 samples at every locked corner
+       (clean-clone run of e267c84) it gives 0.60, 1.37 and 0.93 °C, and its element-matching part 0.243, 0.237 and
+       0.238 °C, inside the 0.25 °C line (``doc/failures/element_matching_order.md``).
      - ``temperature_error_mismatch`` at every locked corner; the stretch rows ``temperature_error_mismatch_*`` and
        ``element_matching_*`` for each order.
    * - M2
@@ -281,13 +281,18 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - No row that judged the temperature error could fail on mismatch or noise.
      - the budget's random terms unchecked
      - The model carries kT/C noise sized from ``.noise`` as a seeded random term, and the product order's mean + 3σ
-       over 30 samples is a row at every locked and crossed corner.
+       over 30 samples is a row at every locked and crossed corner. The characterisation now converges in every
+       sample (``doc/failures/characterisation_convergence.md``). At hbt wcs with res bcs the row misses (2.24 °C):
+       the one-point offset trim leaves 1.69 °C of that corner's VBE shift, and three recorded attempts on the bias
+       copy and the number of npn13G2 a side reached 2.05 °C (``doc/failures/crossed_passive_mismatch.md``).
      - ``temperature_error_mismatch`` and ``temperature_error_mismatch_crossed``.
    * - P5
      - The other orders could not be carried as written: the measurement demanded twelve distinct states in the last
        twelve cycles and the rotation bench's drive encoded the specified order.
      - benches fail or measure the wrong thing
      - A rotation is twelve ΔVBE cycles told apart by dir and swap. ``benches/frontend_drive.py`` writes the rotation
-       bench's drive for the product's order. The permutation order keeps exactly 1,210 of W a state; the
+       bench's drive for any order; the bench still runs the specified order's drive, because with the product
+       order's 220 us drive one or two of 30 samples stop after the npn13G2 self-heating node receives NaN
+       (``signoff/pending``, rotation_bench_order). The permutation order keeps exactly 1,210 of W a state; the
        bitstream-controlled order stays within 120 of an equal share.
      - ``tests/test_dvbe.py`` for each order; the self-checking logic bench (later work) checks the weights.

@@ -25,13 +25,15 @@ The sequencer uses the bitstream-controlled element-matching order (`ORDER = 2`)
 step through a rotation of their own. The specified order, and a permutation order mirrored about cycle 120, leave
 too much of the npn13G2 area mismatch after modulation (`doc/failures/element_matching_order.md`). The model and its
 characterisation are described in `doc/model.md`. The rotation-error bench still drives the specified order, because
-one of its 30 samples stopped with the bitstream-controlled order's drive (`signoff/pending`).
+with the bitstream-controlled order's longer drive one or two of its 30 samples stop after the kit's npn13G2
+self-heating node receives NaN (`signoff/pending`).
 
 Three configurations run in CI: signoff/ruddytherm.toml (every locked row, the model bench among them),
 signoff/frontend.toml (the drawn front end and its rotation error) and signoff/crossings.toml (the crossings of the
 specification's ranges and the crossed passive corners of the temperature error, `doc/crossings.md`). The whole
 240-cycle conversion runs outside the sign-off (`make conversion`), because one corner takes about 100 minutes of one
-thread. What is unmet or not built is listed, with its reason, in `signoff/pending`.
+thread. A clean-clone run of `.ci/run` took 27 min 21 s on 8 cores (commit e267c84). What is unmet or not built is
+listed, with its reason, in `signoff/pending`.
 
 ## Results
 
@@ -40,32 +42,40 @@ Corners: tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, pas
 
 ### Temperature error on the model
 
-Runs: `signoff sim signoff/ruddytherm.toml model --corner C` at each corner, on the working tree just before commit
-4e1a19a. The readout curve T(count / W) is fitted once on the typical model without noise
-(`model/readout_curve.json`, `make readout-curve`, largest residual 0.096 °C). The trim code is the curve's count at
-27 °C less the mean of eight conversions there, applied through the trim pins.
+Runs: one run of `bash .ci/run` on a clean clone of commit e267c84 (27 min 21 s on 8 cores), signoff/ruddytherm.toml
+and signoff/crossings.toml, bench `model`. The readout curve T(count / W) is fitted once on the typical model without
+noise (`model/readout_curve.json`, `make readout-curve`, largest residual 0.096 °C). The trim code is the curve's
+count at 27 °C less the mean of eight conversions there, applied through the trim pins. Every figure is the model's,
+with its parameters from the schematic blocks and the extracted front end at the corner.
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| largest error from −40 to 105 °C after the trim, with noise | ±2.0 °C (stretch ±1.0) | 0.17 °C | 0.82 °C | 0.36 °C |
-| trim code | −256 to 255 | 0 | 24 | −16 |
-| VBE and ΔVBE at the corner temperature, state mean | | 0.6893 V, 42.655 mV | 0.7748 V, 32.773 mV | 0.5856 V, 54.432 mV |
-| integrator-1 packet gains, ΔVBE and VBE | | 0.99947, 0.99890 | 0.99940, 0.99957 | 0.99979, 0.99784 |
+| largest error from −40 to 105 °C after the trim, with noise | ±2.0 °C (stretch ±1.0) | 0.19 °C | 0.88 °C | 0.36 °C |
+| the same, mean + 3σ of 30 mismatch samples, bitstream-controlled order | ±2.0 °C | 0.60 °C | 1.37 °C | 0.93 °C |
+| its element-matching part, mean + 3σ | 0.25 °C (error budget, stretch row) | 0.243 °C | 0.237 °C | 0.238 °C |
+| mean + 3σ with the specified order / its element-matching part | stretch rows | 3.53 / 3.47 °C | 3.49 / 3.23 °C | 3.32 / 3.39 °C |
+| mean + 3σ with the permutation order / its element-matching part | stretch rows | 6.54 / 6.50 °C | 7.08 / 7.12 °C | 6.36 / 6.27 °C |
 
-At the crossed passive corners (signoff/crossings.toml, clean-clone run of commit b88cb47) the nominal error is
-1.69 °C at hbt wcs with res bcs and 1.25 °C at hbt bcs with res wcs. With mismatch the runs that finished gave
-2.24 °C (28 samples) and 1.89 °C (30 samples) at mean + 3σ, so the first crossed corner misses the limit.
+Single-bench runs of the working tree before commit 4e1a19a (`signoff sim signoff/ruddytherm.toml model --corner C`):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trim code (pins −256 to 255) | 0 | 24 | −16 |
+| VBE and ΔVBE at the corner temperature, state mean | 0.6893 V, 42.655 mV | 0.7748 V, 32.773 mV | 0.5856 V, 54.432 mV |
+| integrator-1 packet gains, ΔVBE and VBE | 0.99947, 0.99890 | 0.99940, 0.99957 | 0.99979, 0.99784 |
+
+At the crossed passive corners (signoff/crossings.toml, the same clean-clone run) the nominal error is 1.69 °C at
+hbt wcs with res bcs and 1.20 °C at hbt bcs with res wcs. With mismatch, 30 samples each, mean + 3σ is 2.23 °C and
+1.87 °C: the first crossed corner misses the limit. There the trim leaves 1.69 °C of the corner's VBE shift on its
+own, and three recorded attempts on the bias copy and the number of npn13G2 a side reached 2.05 °C at best
+(`doc/failures/crossed_passive_mismatch.md`); the row stays in `signoff/pending`.
+
+The planted fault of the VBE unit capacitor (1.5 times its area in both halves of integrator 1) moves the tt error
+to 64.5 °C, with the trim code clipped at 255 (`signoff sim signoff/ruddytherm.toml model --corner tt` on a patched
+copy); the clean-clone run caught it and the bias fault (faults 2 of 2).
 
 VBE falls below 0.65 V, the lower end of the range that the kit's npn13G2 model states, from about 60 °C up at every
 corner, so the hot end of VBE(T) is the model's extrapolation.
-
-Mismatch, 27 of 30 samples at tt (three stopped in the characterisation), mean + 3σ, the same run with each order:
-
-| order | temperature error | element-matching part (budget 0.25 °C) |
-|---|---|---|
-| specified | 2.85 °C | 3.00 °C |
-| permutation, mirrored about cycle 120 | 6.42 °C | 6.51 °C |
-| bitstream-controlled (the product's) | 0.78 °C | 0.29 °C |
 
 ### Model against the transistors
 
@@ -95,12 +105,12 @@ of commit 16eecd4 for the corner columns, except where a row names another run.
 | bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 2.37 us | 2.58 us | | bias_startup |
 | bias restart after a power-down pulse | at most 20 us | 3.33 us | 3.76 us | | bias_startup |
 | bias current exponent d ln I / d ln R | −1.15 to −0.85 | −1.053 | −1.059 | −1.050 | bias_startup |
-| wake-up, pd release to the first cycle with ΔVBE within 0.1%, read at both integrating instants (clean-clone run of b88cb47) | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
+| wake-up, pd release to the first cycle with ΔVBE within 0.1%, read at both integrating instants (clean-clone runs of b88cb47 and e267c84, the same figures) | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
 | analog supply current while converting | at most 100 uA, at tt | 29.88 uA | | | current |
 | analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | | | 0.061 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 80.3° | 80.2° | 80.1° | ota_loop |
 | common-mode loop margin, worst OTA | at least 45° | 80.0° | 79.7° | 80.4° | ota_loop |
-| ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end, read at both integrating instants (clean-clone run of b88cb47) | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
+| ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end, read at both integrating instants (clean-clone runs of b88cb47 and e267c84, the same figures) | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
 | ΔVBE error of a single state, mean ± 3σ of 30 samples, extracted front end | reported | −20.2% to +20.6% | | | frontend_mismatch |
 | rt_frontend area, extracted wiring | | 2,084 um², 196 fF | | | signoff/frontend.toml |
 

@@ -33,5 +33,15 @@ The figures come from the model bench (`signoff sim signoff/ruddytherm.toml mode
 VBE and ΔVBE of the extracted front end in each sample, kT/C noise on, before the product's order was changed. Three
 of the 30 samples failed in the packet transient of the characterisation and are not in the table.
 
-The bitstream-controlled order still leaves 0.29 °C for element matching, 0.04 °C over its budget line. The remaining
-lever is the layout: more npn13G2 units a side (eight a side halve the area-ratio spread and quarter the residual).
+With every sample converging in the characterisation, the clean-clone sign-off of commit e267c84 (all 30 samples
+at each locked corner, the same model bench) gave:
+
+| order, 30 samples | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| specified, temperature error / element-matching part | 3.53 / 3.47 °C | 3.49 / 3.23 °C | 3.32 / 3.39 °C |
+| permutation | 6.54 / 6.50 °C | 7.08 / 7.12 °C | 6.36 / 6.27 °C |
+| bitstream-controlled (the product's) | 0.60 / 0.243 °C | 1.37 / 0.237 °C | 0.93 / 0.238 °C |
+
+The bitstream-controlled order's element-matching part now holds the 0.25 °C budget line at every locked corner,
+with little margin (the 0.29 °C above is the earlier 27-sample run). More npn13G2 units a side remain the layout's
+lever for margin.
