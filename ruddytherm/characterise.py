@@ -294,23 +294,28 @@ def noise(text, spectrum):
 
 # RUNNING THE DECKS
 
-def run_copy(deck, folder, header, netlist, extra=None, options=None):
-    """The deck with the header and netlist (and any extra file) included after its title line, and any further
-    options placed just before its .control block."""
+def run_copy(deck, folder, header, netlist, extra=None, options=None, control=None, name=None):
+    """The deck, as `name` in the folder, with the header and netlist (and any extra file) included after its title
+    line, any further options placed just before its .control block, and that block replaced by `control` if given."""
     lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{deck}: the first line is not a title")
     for line in lines[1:]:
         if re.match(r"\s*\.(include|inc|lib)\b", line, re.IGNORECASE):
             raise MeasurementError(f"{deck}: holds its own {line.split()[0]} line")
-    copy = Path(folder) / Path(deck).name
     includes = [f".include {header}", f".include {netlist}"] + ([f".include {extra}"] if extra else [])
     body = lines[1:]
-    if options:
-        starts = [number for number, line in enumerate(body) if line.strip().lower() == ".control"]
-        if not starts:
-            raise MeasurementError(f"{deck}: no .control block to place the options before")
-        body = body[:starts[0]] + [options] + body[starts[0]:]
+    if options or control:
+        marks = [line.strip().lower() for line in body]
+        if ".control" not in marks or ".endc" not in marks[marks.index(".control"):]:
+            raise MeasurementError(f"{deck}: no .control block")
+        start = marks.index(".control")
+        end = marks.index(".endc", start)
+        if control:
+            body = body[:start] + [".control", *control, ".endc"] + body[end + 1:]
+        if options:
+            body = body[:start] + [options] + body[start:]
+    copy = Path(folder) / (name or Path(deck).name)
     copy.write_text("\n".join([lines[0], *includes, *body]) + "\n")
     return copy
 
@@ -335,18 +340,11 @@ def nodeset(deck, folder, header, netlist):
     header. The deck's .control block is replaced by an operating point. Device-internal nodes, branch
     currents and the nodes of the deck's own voltage sources are left out: those sources set them, and
     KLU refuses a nodeset on a node that has no conductance of its own in the matrix."""
-    text = Path(deck).read_text()
-    start, end = text.find("\n.control"), text.find("\n.endc")
-    if start < 0 or end < start:
-        raise MeasurementError(f"{deck}: no .control block")
-    name = Path(deck).stem + "_nominal.sp"
-    source = Path(folder) / (name + ".in")
-    source.write_text(text[:start] + "\n.control\nset num_threads=1\nop\nprint all > nominal_op.txt\n" + text[end:])
-    copy = run_copy(source, folder, header, netlist)
-    copy = copy.rename(copy.with_name(name))
+    control = ["set num_threads=1", "op", "print all > nominal_op.txt"]
+    copy = run_copy(deck, folder, header, netlist, control=control, name=Path(deck).stem + "_nominal.sp")
     simulate(copy)
     values = NODE_VALUE.findall((Path(folder) / "nominal_op.txt").read_text())
-    driven = {node.lower() for line in text.splitlines() if re.match(r"[vb]\S*\s", line, re.IGNORECASE)
+    driven = {node.lower() for line in Path(deck).read_text().splitlines() if re.match(r"[vb]\S*\s", line, re.IGNORECASE)
               for node in line.split()[1:3]}
     lines = [f".nodeset v({node})={value}" for node, value in values if "#" not in node and node.lower() not in driven]
     if len(lines) < 50:

@@ -330,3 +330,12 @@ def test_run_copy_places_further_options_before_the_control_block(tmp_path):
     assert lines[3:7] == ["r1 a 0 1k", ".option klu itl2=200", ".option itl2=20", ".control"]
     with pytest.raises(MeasurementError, match="no .control block"):
         characterise.run_copy(write_text(tmp_path / "char_y.sp", "* title\nr1 a 0 1k\n"), folder, "h", "n", options="x")
+
+
+def test_run_copy_replaces_the_control_block(tmp_path):
+    deck = write_text(tmp_path / "char_x.sp", "* title\nr1 a 0 1k\n.control\ndc v1 0 1 1\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    copy = characterise.run_copy(deck, folder, "h.spice", "n.spice", control=["op"], name="char_x_nominal.sp")
+    assert copy.name == "char_x_nominal.sp"
+    assert copy.read_text().splitlines()[3:] == ["r1 a 0 1k", ".control", "op", ".endc", ".end"]
