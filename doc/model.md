@@ -38,7 +38,7 @@ extracted front end, on the working tree before commit 4e1a19a), the model's bit
 bit, with y1 within 0.19% and y2 within 1.5% of their swings. Two effects of integrator 1 are not carried: a step of about 0.5 mV when
 its reset is released, and a charge of about 0.24 mV a cycle trapped when the top plates open at the end of φ2, in
 part proportional to y1. With both added in a trial copy of the model, the 240-cycle count at tt came out at 6,185,
-the transistors' count in the whole conversion (bitstream-controlled order); without them the model gives 6,186 to
+the transistors' count in the whole conversion (the same with either order); without them the model gives 6,186 to
 6,188, 0.0002 in ρ (the agreement script's 6,188 on that conversion's run folder, README).
 
 The characterisation prints the offset that OTA 1 leaves per cycle in the circuit (`packet_chop_offset_uv`). Under
