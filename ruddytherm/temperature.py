@@ -41,7 +41,7 @@ def sweep(characterisation, order, seed, folder, coefficients):
     """Trim code and the temperature error at each temperature of the characterisation.
 
     Eight conversions at 27 C set the trim code, which then goes to the trim pins for one conversion at each
-    temperature; every reading is T(count / W)."""
+    temperature; every reading is T(count / W). The densities returned are untrimmed, (count - trim) / W."""
     temps = [float(value) for value in characterisation["temperatures_c"]]
     if readout.TRIM_TEMP_C not in temps:
         raise MeasurementError("the characterisation has no point at the trim temperature")
@@ -56,7 +56,8 @@ def sweep(characterisation, order, seed, folder, coefficients):
         raise MeasurementError("the model's readings do not follow the temperatures of the sweep")
     errors = readout.temperature(counts / readout.W, coefficients) - read_temps
     trim_density = np.mean([model.density(count, 0) for _, _, count in trim_run])
-    return code, trim_density, read_temps, errors
+    densities = (counts - code) / readout.W
+    return code, trim_density, read_temps, errors, densities
 
 
 def matched(characterisation):
@@ -90,14 +91,14 @@ def main():
         # PERFECT MATCHING
         # The same noise and the mean state show what element matching leaves after modulation.
         seed = noise_seed(sample)
-        _, _, _, baseline = sweep(matched(characterisation), PRODUCT_ORDER, seed, folder / "model" / "matched",
-                                  coefficients)
+        _, _, _, baseline, _ = sweep(matched(characterisation), PRODUCT_ORDER, seed, folder / "model" / "matched",
+                                     coefficients)
 
         # EACH ORDER
         worst = {}
         for order in ORDERS:
-            code, trim_density, temps, errors = sweep(characterisation, order, seed, folder / "model" / order,
-                                                      coefficients)
+            code, trim_density, temps, errors, densities = sweep(characterisation, order, seed,
+                                                                 folder / "model" / order, coefficients)
             worst[order] = float(np.max(np.abs(errors)))
             print(f"temperature_error_{order}_c = {worst[order]:.4f}")
             print(f"element_matching_{order}_c = {float(np.max(np.abs(errors - baseline))):.4f}")
@@ -105,8 +106,9 @@ def main():
                 print(f"trim_code = {code}")
                 print(f"trim_density = {trim_density:.6f}")
                 print(f"worst_temp_c = {temps[int(np.argmax(np.abs(errors)))]:.1f}")
-                rows = "\n".join(f"{temp:7.1f} {error:+.4f}" for temp, error in zip(temps, errors))
-                (folder / "temperature_error.txt").write_text(f"temp_c error_c ({order} order)\n{rows}\n")
+                rows = "\n".join(f"{temp:7.1f} {rho:.6f} {error:+.4f}"
+                                 for temp, rho, error in zip(temps, densities, errors))
+                (folder / "temperature_error.txt").write_text(f"temp_c density error_c ({order} order)\n{rows}\n")
         print(f"temperature_error_c = {worst[PRODUCT_ORDER]:.4f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

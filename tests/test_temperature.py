@@ -28,7 +28,7 @@ def curve(tmp_path_factory):
 
 
 def test_curve_reads_the_typical_sweep(curve, tmp_path):
-    code, _, temps, errors = temperature.sweep(characterisation(), "specified", 5, tmp_path, curve)
+    code, _, temps, errors, _ = temperature.sweep(characterisation(), "specified", 5, tmp_path, curve)
     assert abs(code) <= 2
     assert np.max(np.abs(errors)) < 0.3
 
@@ -47,7 +47,7 @@ def test_trim_at_a_shifted_corner_lands_on_the_curve(curve, tmp_path):
 
 def test_sweep_trims_through_the_pins(curve, tmp_path):
     shifted = characterisation(vbe_shift=15e-3)
-    code, _, temps, errors = temperature.sweep(shifted, "specified", 5, tmp_path, curve)
+    code, _, temps, errors, _ = temperature.sweep(shifted, "specified", 5, tmp_path, curve)
     assert code > 60
     # a code of the wrong sign would double the 3.8 C error at 27 C instead of removing it
     assert abs(errors[list(temps).index(27.0)]) < 0.1
