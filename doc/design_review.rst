@@ -45,7 +45,7 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - The sinc2 weights sum to 14,520, not 14,400, so ρ read 0.83% high.
      - costs margin
      - W = 14,520 in the RTL, the benches and the model.
-     - An all-ones bitstream counts W exactly in the logic bench (not built yet, listed in ``signoff/pending``).
+     - An all-ones bitstream counts W exactly in the ``logic`` bench, for each element-matching order.
    * - R6
      - The conversion run was estimated at 25 to 60 CPU-min a corner against a budget of 10.
      - risks the CI limit
@@ -94,7 +94,9 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - corrupts a result
      - pd high or rst_n low presets both synchroniser stages asynchronously, and the synchroniser output resets the
        sequencing state. Every power-down ends in a wake-up and a new conversion.
-     - The logic bench with clk stopped during pd (not built yet, listed in ``signoff/pending``).
+     - The ``logic`` bench: clk stopped while pd is high, pd pulses between two edges and in the last cycle, and rst_n
+       low in mid-conversion, each followed by a wake-up and a whole conversion with no stale valid. The planted
+       fault ``sequencer_sync_preset`` drops the preset and is caught there.
    * - S2
      - IS −26% with rppd −10% adds 1.5 °C after trim at 105 °C, and the locked corners pair only wcs with wcs.
      - may exceed ±2.0 °C
@@ -295,4 +297,6 @@ M1 to M7, and its reading of the revised plan P1 to P5.
        order's 220 us drive one or two of 30 samples stop after the npn13G2 self-heating node receives NaN
        (``signoff/pending``, rotation_bench_order). The permutation order keeps exactly 1,210 of W a state; the
        bitstream-controlled order stays within 120 of an equal share.
-     - ``tests/test_dvbe.py`` for each order; the self-checking logic bench (later work) checks the weights.
+     - ``tests/test_dvbe.py`` for each order; the ``logic`` bench checks 1,210 a state in the specified and permutation
+       orders, and in the bitstream-controlled order that ΔVBE and VBE cycles each step through their own rotation
+       with state weights within 120 of each other.
