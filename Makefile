@@ -7,7 +7,7 @@ RTL      := rtl/rt_sequencer.sv rtl/rt_sequencer_cosim.sv
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim layout layout-plot test conversion readout-curve crossings sim signoff check clean
+.PHONY: all cosim layout layout-plot test logic flow conversion readout-curve crossings sim signoff check clean
 
 all: cosim
 
@@ -33,6 +33,15 @@ layout-plot: layout
 # MEASUREMENT TESTS
 test:
 	$(PYTHON) -m pytest -q tests
+
+# SEQUENCER BENCH AND RESET TEST, ICARUS
+logic:
+	$(PYTHON) -m ruddytherm.logic --out build/logic
+
+# STOCK OPENROAD FLOW OF THE SEQUENCER
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/run.py --out build/flow
 
 # ONE CONVERSION, OUTSIDE CI: make conversion CORNER=slow_cold
 conversion: cosim
