@@ -15,6 +15,7 @@ from .waveform import MeasurementError
 ORDERS = ("specified", "permutation", "bitstream")
 PRODUCT_ORDER = "bitstream"
 TRIM_CONVERSIONS = 8
+NOISE_CONVERSIONS = 40
 
 
 def characterise(folder):
@@ -75,6 +76,18 @@ def noiseless_sweep(characterisation, folder, order=PRODUCT_ORDER):
     temps = [float(value) for value in quiet["temperatures_c"]]
     readings = model.run(quiet, [(temp, 0, 1) for temp in temps], order, noise_seed(0), folder)
     return [temp for temp, _, _ in readings], [count for _, _, count in readings]
+
+
+def reading_noise(characterisation, folder, conversions=NOISE_CONVERSIONS, order=PRODUCT_ORDER):
+    """Rms spread of the count over conversions at 27 C, from the model's seeded kT/C term, and what it is in
+    degrees Celsius through the readout curve's slope there."""
+    readings = model.run(characterisation, [(readout.TRIM_TEMP_C, 0, conversions)], order, noise_seed(0), folder)
+    counts = np.array([count for _, _, count in readings], dtype=float)
+    if len(counts) != conversions:
+        raise MeasurementError(f"the model gave {len(counts)} of {conversions} conversions at the trim point")
+    spread = float(np.std(counts, ddof=1))
+    slope = np.polyval(np.polyder(readout.load()), float(np.mean(counts)) / readout.W) / readout.W
+    return spread, spread * slope
 
 
 def main():

@@ -60,3 +60,18 @@ def test_matched_sweep_needs_the_trim_point(curve, tmp_path):
         del missing[name][index]
     with pytest.raises(model.MeasurementError, match="trim temperature"):
         temperature.sweep(missing, "specified", 5, tmp_path, curve)
+
+
+# NOISE OF A READING
+
+def test_reading_noise_is_zero_without_noise_and_grows_with_it(tmp_path):
+    quiet, _ = temperature.reading_noise(characterisation(), tmp_path / "quiet", conversions=6)
+    assert quiet == 0.0
+    noisy = characterisation()
+    noisy["noise"]["cycle_vrms"] = 0.3e-3
+    louder = copy.deepcopy(noisy)
+    louder["noise"]["cycle_vrms"] = 3e-3
+    spread, spread_c = temperature.reading_noise(noisy, tmp_path / "noisy", conversions=20)
+    larger, _ = temperature.reading_noise(louder, tmp_path / "louder", conversions=20)
+    assert 0 < spread < larger
+    assert spread_c == pytest.approx(spread * 0.053, rel=0.15)
