@@ -53,17 +53,6 @@ def front_end():
     }
 
 
-def compile_bench(sources, top, order, image, options=()):
-    command = ["iverilog", "-g2012", *options, "-P", f"{top}.ORDER={ORDERS[order]}", "-s", top, "-o", str(image),
-               *map(str, sources)]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise MeasurementError(f"iverilog did not start ({error})") from None
-    if done.returncode != 0 or not image.is_file():
-        raise MeasurementError(f"{top} did not compile: {(done.stdout + done.stderr).strip()[-2000:]}")
-
-
 def run_bench(image, options, log):
     try:
         done = subprocess.run(["vvp", "-n", str(image), *options], capture_output=True, text=True, timeout=300)
@@ -98,6 +87,18 @@ def synthesise(folder):
     return netlist, cells
 
 
+def reset_test(image, label, stem):
+    """Unknown outputs over every power-up scenario of the reset test; each one found is printed."""
+    unknown = 0
+    for scenario in range(RESET_SCENARIOS):
+        output = run_bench(image, [f"+scenario={scenario}"], Path(f"{stem}_{scenario}.log"))
+        for line in output.splitlines():
+            if line.startswith("unknown:"):
+                print(f"{label} {line}")
+        unknown += figure(output, "unknown_outputs", image.name)
+    return unknown
+
+
 def figure(output, name, source):
     """The one integer that a testbench printed as 'name = N'."""
     found = re.findall(rf"^{name} = (-?\d+)$", output, flags=re.MULTILINE)
@@ -123,7 +124,7 @@ def main(argv=None):
         failures = unknown = conversions = 0
         for order in ORDERS:
             image = folder / f"rt_logic_tb_{order}.vvp"
-            compile_bench((RTL, MODULATOR, LOGIC_BENCH), "rt_logic_tb", order, image)
+            model.compile_testbench((RTL, MODULATOR, LOGIC_BENCH), "rt_logic_tb", order, image)
             output = run_bench(image, [f"+params={params}"], folder / f"logic_{order}.log")
             for line in output.splitlines():
                 if line.startswith("failure:"):
@@ -132,27 +133,17 @@ def main(argv=None):
             conversions += figure(output, "conversions_checked", image.name)
 
             image = folder / f"rt_reset_tb_{order}.vvp"
-            compile_bench((RTL, RESET_BENCH), "rt_reset_tb", order, image)
-            for scenario in range(RESET_SCENARIOS):
-                output = run_bench(image, [f"+scenario={scenario}"], folder / f"reset_{order}_{scenario}.log")
-                for line in output.splitlines():
-                    if line.startswith("unknown:"):
-                        print(f"{order} order {line}")
-                unknown += figure(output, "unknown_outputs", image.name)
+            model.compile_testbench((RTL, RESET_BENCH), "rt_reset_tb", order, image)
+            unknown += reset_test(image, f"{order} order", folder / f"reset_{order}")
 
         # RESET TEST AT GATE LEVEL
         # The cells' flops are UDPs, which carry an unknown state that the RTL's if (asleep) would hide. Their
         # specify blocks are left out, because Icarus cannot take the kit's edge-sensitive ifnone paths.
         netlist, cells = synthesise(folder)
         image = folder / "rt_reset_tb_gates.vvp"
-        compile_bench((netlist, *cells, RESET_BENCH), "rt_reset_tb", PRODUCT_ORDER, image,
+        model.compile_testbench((netlist, *cells, RESET_BENCH), "rt_reset_tb", PRODUCT_ORDER, image,
                       ("-gno-specify", "-DGATE_LEVEL"))
-        for scenario in range(RESET_SCENARIOS):
-            output = run_bench(image, [f"+scenario={scenario}"], folder / f"reset_gates_{scenario}.log")
-            for line in output.splitlines():
-                if line.startswith("unknown:"):
-                    print(f"gate-level {line}")
-            unknown += figure(output, "unknown_outputs", image.name)
+        unknown += reset_test(image, "gate-level", folder / "reset_gates")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -113,15 +113,20 @@ def build(order, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{TOP}_{order}.vvp"
-    command = ["iverilog", "-g2012", "-P", f"{TOP}.ORDER={ORDERS[order]}", "-s", TOP, "-o", str(image),
-               *map(str, SOURCES)]
+    compile_testbench(SOURCES, TOP, order, image)
+    return image
+
+
+def compile_testbench(sources, top, order, image, options=()):
+    """Compiles a testbench whose ORDER parameter takes the element-matching order into an Icarus image."""
+    command = ["iverilog", "-g2012", *options, "-P", f"{top}.ORDER={ORDERS[order]}", "-s", top, "-o", str(image),
+               *map(str, sources)]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         raise MeasurementError(f"iverilog did not start ({error})") from None
-    if done.returncode != 0 or not image.is_file():
-        raise MeasurementError(f"the model did not compile: {(done.stdout + done.stderr).strip()[-2000:]}")
-    return image
+    if done.returncode != 0 or not Path(image).is_file():
+        raise MeasurementError(f"{top} did not compile: {(done.stdout + done.stderr).strip()[-2000:]}")
 
 
 def simulate(image, params, schedule, seed, options=()):

@@ -43,7 +43,7 @@ def test_a_bench_that_does_not_compile_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module rt_logic_tb #(parameter int ORDER = 0); initial begin $display(\"x\") end\n")
     with pytest.raises(MeasurementError):
-        logic.compile_bench([broken], "rt_logic_tb", "specified", tmp_path / "broken.vvp")
+        model.compile_testbench([broken], "rt_logic_tb", "specified", tmp_path / "broken.vvp")
 
 
 def test_a_bench_that_stops_fails(tmp_path):
@@ -51,6 +51,6 @@ def test_a_bench_that_stops_fails(tmp_path):
     source.write_text("`timescale 1ns / 1ps\nmodule rt_logic_tb #(parameter int ORDER = 0);\n"
                       "initial begin $display(\"failures = 0\"); $fatal(1, \"stopped\"); end\nendmodule\n")
     image = tmp_path / "stops.vvp"
-    logic.compile_bench([source], "rt_logic_tb", "specified", image)
+    model.compile_testbench([source], "rt_logic_tb", "specified", image)
     with pytest.raises(MeasurementError):
         logic.run_bench(image, [], tmp_path / "stops.log")
