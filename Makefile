@@ -2,12 +2,13 @@ CONFIG   := signoff/ruddytherm.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LONG     := benches/long.toml
 CORNER   ?= tt
+JOBS     ?= 3
 COSIM    := build/cosim/rt_sequencer_cosim.so
 RTL      := rtl/rt_sequencer.sv rtl/rt_sequencer_cosim.sv
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim layout layout-plot test logic flow conversion readout-curve crossings sim signoff check clean
+.PHONY: all cosim layout layout-plot test logic flow datasheet conversion readout-curve crossings sim signoff check clean
 
 all: cosim
 
@@ -42,6 +43,14 @@ logic:
 flow:
 	rm -rf build/flow
 	$(PYTHON) flow/run.py --out build/flow
+
+# DATASHEET
+# The plots and the figures of doc/datasheet.md come from one run of the model and wake-up benches.
+datasheet: cosim layout
+	signoff sim $(CONFIG) model wakeup --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/datasheet
+	$(PYTHON) -m ruddytherm.datasheet build/datasheet doc > build/datasheet/figures.txt
+	cat build/datasheet/figures.txt
+	$(MAKE) layout-plot
 
 # ONE CONVERSION, OUTSIDE CI: make conversion CORNER=slow_cold
 conversion: cosim

@@ -249,7 +249,7 @@ M1 to M7, and its reading of the revised plan P1 to P5.
        end of VBE(T) is the model's extrapolation.
      - limits what a figure means
      - The characterisation prints a note naming the first temperature whose VBE leaves that range.
-     - The ``model`` bench's output at every corner; the datasheet (later work).
+     - The ``model`` bench's output at every corner; the datasheet's electrical characteristics.
    * - M6
      - README put a power-down current in the tt column of a row that holds at fast_hot.
      - misleads a reader

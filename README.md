@@ -1,44 +1,103 @@
 # ruddytherm
 
-Die-temperature sensor IP on IHP SG13G2: an npn13G2 pair biased 1:5 with dynamic element
-matching, a second-order switched-capacitor charge-balancing modulator, a comparator, a
-self-biased bias, level shifters, and a SystemVerilog sequencer whose sinc2 count gives the
-ones-density.
+ruddytherm is a die-temperature sensor IP for IHP SG13G2, made to watch the laser-driver die of an optical
+transceiver. An npn13G2 pair biased 1:5 from six matched 1 uA sources, with dynamic element matching, feeds a
+second-order switched-capacitor charge-balancing modulator, a comparator and a SystemVerilog sequencer whose sinc2
+count of each 240-cycle conversion gives the ones-density ρ = 12·ΔVBE / (VBE + 12·ΔVBE). The temperature follows
+from ρ through a fixed readout curve after a one-point offset trim at 27 °C. The analog part runs from 3.0 to 3.6 V
+on sg13_hv devices, makes its own bias, and the logic runs from 1.08 to 1.32 V on sg13g2_stdcell. The datasheet is
+`doc/datasheet.md`.
 
 ```
- rt_bias --vbp vbpc--> rt_frontend --qa qb--> rt_sc1+rt_ota --> rt_sc2+rt_ota --> rt_comparator --cmp--> rt_sequencer
-    \--ib_ota1 ib_ota2 ib_cmp vcm---------------^------------------^----------------^                        |
- rt_levelup <-- phases, DEM selects, bs, reset, strobe (VDDD) -------------------------------------------------/
+ clk rst_n pd trim[8:0]                               count[14:0] valid bs
+   |                                                        ^
+ +-v--------------------- rt_sequencer (VDDD, SV) ----------+-------------+
+ | wake-up | slot and cycle counters | DEM state mod 12 | sinc2 count+trim |
+ +--------------------------------------------------------^---------------+
+   | phase strobe dir[5:0] swap order bs int_reset        | cmp (VDDD)
+   | pd (buffered from the pin, not registered)           |
+ rt_levelup x13 (VDDD -> VDDA)                            |
+   |                                                      |
+ rt_clockgen --> phi1 phi1d phi2 phi2d (non-overlapping)  |
+   |                                                      |
+ rt_bias --vbp vbpc--> rt_frontend --qa qb--> rt_sc1+rt_ota --> rt_sc2+rt_ota --> rt_comparator
+   \--ib_ota1 ib_ota2 ib_cmp vcm------------------------^------------^--------------^
 ```
 
-## Status
+## Pins
 
-Every analog block exists as transistors, and the front end is drawn (layout/rt_frontend.py, about
-51 x 41 um, `doc/rt_frontend_layout.png`), DRC clean, LVS matched and simulated from its extraction in every bench.
-A real-number SystemVerilog model of the modulator (`model/`) runs around the same sequencer RTL in Icarus. It takes
-its parameters from a characterisation that the model bench runs at each corner and for each mismatch sample
-(`ruddytherm/characterise.py`, decks `benches/char_*.sp`): VBE and ΔVBE of the twelve element-matching states at 31
-temperatures with the real bias, the charge packets of integrator 1, the gain and offset of both OTAs and the
-comparator, and the kT/C noise of the sampling network from `.noise` (an estimate, carried as a seeded random term).
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdda | supply | | analog supply, 3.0 to 3.6 V |
+| vddd | supply | | logic supply, 1.08 to 1.32 V |
+| vss | supply | | common ground |
+| clk | input | VDDD | clock, 400 kHz nominal, four clocks a modulator cycle |
+| rst_n | input | VDDD | asynchronous reset, active low, clears count |
+| pd | input | VDDD | power-down, active high |
+| trim[8:0] | input | VDDD | signed offset code, added to the count |
+| count[14:0] | output | VDDD | sinc2-weighted count of the last conversion, trim included |
+| valid | output | VDDD | one clock high when count is updated, every 964 clocks |
+| bs | output | VDDD | bitstream, for test |
+
+## Results
+
+Corners: tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, passives and npn13G2 worst case) and
+fast_hot (ff, 3.6 V, 1.32 V, 105 °C, best case). "Model" figures come from the real-number model with its parameters
+from the schematic blocks and the extracted front end at the corner, "schematic" figures from ngspice on the
+schematic blocks with the extracted front end (the only drawn block), and "extracted" from the front end's extracted
+layout. The worst corner is named beside each figure.
+
+| row of the specification | limit | result | source | run |
+|---|---|---|---|---|
+| temperature error after the trim, −40 to 105 °C | ±2.0 °C (stretch ±1.0) | 0.88 °C, slow_cold | model | CI 40a9fb5 |
+| the same with mismatch, mean + 3σ of 30 samples | ±2.0 °C | 1.37 °C, slow_cold | model | CI 40a9fb5 |
+| ΔVBE error over a rotation, mean ± 3σ of 30 samples | ±0.1% | −0.039% to +0.045%, tt | extracted | CI 40a9fb5 |
+| ΔVBE error of a single state, mean ± 3σ | reported | −20.2% to +20.6%, tt | extracted | CI 40a9fb5 |
+| model against transistors, \|ρ difference\| of a conversion | 0.002 | 0.000207, tt and slow_cold | schematic and model | conversion, outside CI |
+| ones-density of one conversion | 0.38 to 0.47 at tt, 0.25 to 0.60 | 0.4260 tt, 0.3363 to 0.5277 | schematic | conversion, outside CI |
+| wake-up, pd release to ΔVBE within 0.1% | 40 us (stretch 20) | 21.25 us, slow_cold | schematic | CI 40a9fb5 |
+| analog current, converting | 100 uA at tt | 29.86 uA | schematic | CI 40a9fb5 |
+| analog current, power-down | 0.5 uA at fast_hot | 0.061 uA | schematic | CI 40a9fb5 |
+| bias start-up and restart | 20 us | 2.58 us and 3.76 us, slow_cold | schematic | CI 40a9fb5 |
+| integrator and common-mode loop phase margins | 60° and 45° | 80.1° fast_hot, 79.7° slow_cold | schematic | CI 40a9fb5 |
+| self-checking sequencer bench, failures | 0 | 0 | RTL, Icarus | CI FINAL |
+| outputs unknown after reset | 0 | 0 | RTL and gate level, Icarus | CI FINAL |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 | 248.4 ns and 0.12 ns | routed sequencer | CI FINAL |
+| routing violations | 0 | 0 | routed sequencer | CI FINAL |
+
+Runs: "CI 40a9fb5" is one run of `.ci/run` on a clean clone of that commit (28 min 30 s on 8 cores), whose figures
+equal those of the run of e267c84. "conversion" is `signoff sim benches/long.toml conversion` at each corner on the
+circuits of commit 4e1a19a, outside CI, with the agreement script rerun by hand on its saved run folders.
+The sequencer's rows come from the `logic` and `flow` benches of the CI run of FINAL (`doc/datasheet.md`, Logic).
+
+One row of the specification is not met: the temperature error with mismatch at the crossed passive corner hbt wcs
+with res bcs gives 2.23 °C against 2.0 (signoff/crossings.toml). It stands in `signoff/pending` with its best figure
+and three recorded attempts (`doc/failures/crossed_passive_mismatch.md`). The density and agreement rows are met only
+outside CI, because the whole conversion takes about 100 CPU-min a corner. The other pending items are the CPU time
+of the conversion and of the model's mismatch run, the rotation bench's element-matching order, and the loop bench at
+one crossing.
+
+## Sign-off
+
+`signoff`, the project's sign-off, is a tool that the project needs. Only a last line of SIGNOFF PASS from it is
+signed off. Three configurations run in CI: signoff/ruddytherm.toml (every locked row, the model, logic and flow
+benches among them), signoff/frontend.toml (the drawn front end, its DRC, LVS, extraction and rotation error) and
+signoff/crossings.toml (the crossings of the specification's ranges and the crossed passive corners,
+`doc/crossings.md`). Planted faults in tests/faults/ cover the bias start-up, the VBE unit capacitor, the front-end
+layout and the sequencer's power-down synchroniser. What is unmet or not built is listed, with its reason, in
+`signoff/pending`, which CI prints.
+
+## Design notes
 
 The sequencer uses the bitstream-controlled element-matching order (`ORDER = 2`): ΔVBE cycles and VBE cycles each
 step through a rotation of their own. The specified order, and a permutation order mirrored about cycle 120, leave
 too much of the npn13G2 area mismatch after modulation (`doc/failures/element_matching_order.md`). The model and its
 characterisation are described in `doc/model.md`. The rotation-error bench still drives the specified order, because
 with the bitstream-controlled order's longer drive one or two of its 30 samples stop after the kit's npn13G2
-self-heating node receives NaN (`signoff/pending`).
+self-heating node receives NaN (`signoff/pending`). Design failures, each with its cause and fix, are in
+`doc/failures/`, and the review of the plan is `doc/design_review.rst`.
 
-Three configurations run in CI: signoff/ruddytherm.toml (every locked row, the model bench among them),
-signoff/frontend.toml (the drawn front end and its rotation error) and signoff/crossings.toml (the crossings of the
-specification's ranges and the crossed passive corners of the temperature error, `doc/crossings.md`). The whole
-240-cycle conversion runs outside the sign-off (`make conversion`), because one corner takes about 100 minutes of one
-thread. A clean-clone run of `.ci/run` took 27 min 21 s on 8 cores (commit e267c84). What is unmet or not built is
-listed, with its reason, in `signoff/pending`.
-
-## Results
-
-Corners: tt (3.3 V, 1.2 V, 27 °C), slow_cold (ss, 3.0 V, 1.08 V, −40 °C, passives and hbt wcs) and fast_hot (ff,
-3.6 V, 1.32 V, 105 °C, bcs). Blocks are schematic and rt_frontend is extracted in every bench.
+## Details
 
 ### Temperature error on the model
 
@@ -97,20 +156,20 @@ own deck, and was run again by hand on the three saved run folders:
 
 ### Blocks and whole circuit
 
-Runs: single-bench runs (`make sim`) on the circuits of commit 8b35f4e, and one run of `bash .ci/run` on a clean clone
-of commit 16eecd4 for the corner columns, except where a row names another run.
+Runs: one run of `.ci/run` on a clean clone of commit 40a9fb5 (signoff/ruddytherm.toml and signoff/frontend.toml),
+whose figures equal those of the run of e267c84. Schematic blocks with the extracted front end.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 2.37 us | 2.58 us | | bias_startup |
-| bias restart after a power-down pulse | at most 20 us | 3.33 us | 3.76 us | | bias_startup |
+| bias start-up, supply at 90% to every bias current within 1% | at most 20 us | 2.37 us | 2.58 us | 2.20 us | bias_startup |
+| bias restart after a power-down pulse | at most 20 us | 3.34 us | 3.76 us | 2.94 us | bias_startup |
 | bias current exponent d ln I / d ln R | −1.15 to −0.85 | −1.053 | −1.059 | −1.050 | bias_startup |
-| wake-up, pd release to the first cycle with ΔVBE within 0.1%, read at both integrating instants (clean-clone runs of b88cb47 and e267c84, the same figures) | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
-| analog supply current while converting | at most 100 uA, at tt | 29.88 uA | | | current |
+| wake-up, pd release to the first cycle with ΔVBE within 0.1%, read at both integrating instants | at most 40 us (stretch 20) | 11.25 us | 21.25 us | 11.25 us | wakeup |
+| analog supply current while converting | at most 100 uA, at tt | 29.86 uA | | | current |
 | analog supply current in power-down, clock running | at most 0.5 uA, at fast_hot | | | 0.061 uA | current |
 | differential loop margin, worst integrator, phase and bitstream | at least 60° | 80.3° | 80.2° | 80.1° | ota_loop |
 | common-mode loop margin, worst OTA | at least 45° | 80.0° | 79.7° | 80.4° | ota_loop |
-| ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end, read at both integrating instants (clean-clone runs of b88cb47 and e267c84, the same figures) | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
+| ΔVBE error over a rotation, mean ± 3σ of 30 samples, extracted front end, read at both integrating instants | within ±0.1% | −0.039% to +0.045% | | | frontend_mismatch |
 | ΔVBE error of a single state, mean ± 3σ of 30 samples, extracted front end | reported | −20.2% to +20.6% | | | frontend_mismatch |
 | rt_frontend area, extracted wiring | | 2,084 um², 196 fF | | | signoff/frontend.toml |
 
@@ -128,13 +187,16 @@ order of commit 4e1a19a (the specified order had given the same counts):
 
 ## Commands
 
-Tools needed: ngspice, Verilator, Icarus Verilog, KLayout with the kit's PCells, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit
-under PDK_ROOT, and `signoff`, the project's sign-off. Only a last line of SIGNOFF PASS from
-`signoff` is signed off.
+Tools needed: ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME,
+KLayout with the kit's PCells, Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under PDK_ROOT,
+and `signoff`.
 
+    make check           # the tests and every configuration in signoff/; this is what .ci/run calls
+    make sim BENCH=wakeup CORNER=slow_cold    # one bench at one corner
+    make logic           # the sequencer's self-checking bench and reset test in Icarus
+    make flow            # the sequencer through the stock OpenROAD flow, with its slacks and violations
+    make datasheet       # the datasheet's runs at the three corners and its plots in doc/
     make conversion CORNER=tt   # one whole conversion at one corner, outside CI; prints density and model_error
     make readout-curve   # refits model/readout_curve.json on the typical corner's characterisation
-    make sim BENCH=wakeup CORNER=slow_cold    # one bench at one corner
     make layout          # the front end's GDS into build/gds
     make crossings       # each block's shortest bench at the crossings, outside CI
-    make check           # the tests and every configuration in signoff/; this is what .ci/run calls
