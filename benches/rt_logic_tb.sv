@@ -139,8 +139,6 @@ module rt_logic_tb #(
     int held_cycles = 0;           // phi2s with int_reset high since the release
     int conversions_checked = 0;
     int last_count = -1;
-    int last_valid_count = 0;
-    int last_sum = 0;
 
     always @(negedge int_reset) begin
         #0;
@@ -288,8 +286,6 @@ module rt_logic_tb #(
                 if (!released && edges_since_valid != VALID_PERIOD_EDGES)
                     fail($sformatf("valid %0d clocks after the one before, not %0d", edges_since_valid,
                                    VALID_PERIOD_EDGES));
-                last_valid_count = int'(count);
-                last_sum = sum;
             end
             released = 1'b0;
             edges_since_valid = 0;
