@@ -101,8 +101,8 @@ self-heating node receives NaN (`signoff/pending`). Design failures, each with i
 
 ### Temperature error on the model
 
-Runs: one run of `bash .ci/run` on a clean clone of commit e267c84 (27 min 21 s on 8 cores), signoff/ruddytherm.toml
-and signoff/crossings.toml, bench `model`. The readout curve T(count / W) is fitted once on the typical model without
+Runs: one run of `.ci/run` on a clean clone of commit 40a9fb5 (the figures equal those of e267c84),
+signoff/ruddytherm.toml and signoff/crossings.toml, bench `model`. The readout curve T(count / W) is fitted once on the typical model without
 noise (`model/readout_curve.json`, `make readout-curve`, largest residual 0.096 °C). The trim code is the curve's
 count at 27 °C less the mean of eight conversions there, applied through the trim pins. Every figure is the model's,
 with its parameters from the schematic blocks and the extracted front end at the corner.
@@ -115,13 +115,15 @@ with its parameters from the schematic blocks and the extracted front end at the
 | mean + 3σ with the specified order / its element-matching part | stretch rows | 3.53 / 3.47 °C | 3.49 / 3.23 °C | 3.32 / 3.39 °C |
 | mean + 3σ with the permutation order / its element-matching part | stretch rows | 6.54 / 6.50 °C | 7.08 / 7.12 °C | 6.36 / 6.27 °C |
 
-Single-bench runs of the working tree before commit 4e1a19a (`signoff sim signoff/ruddytherm.toml model --corner C`):
+The datasheet run (`doc/datasheet.md`, the `signoff sim` line of `make datasheet` on commit 2cce107) printed, with
+every figure above unchanged:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| trim code (pins −256 to 255) | 0 | 24 | −16 |
+| trim code (pins −256 to 255) | 1 | 25 | −14 |
 | VBE and ΔVBE at the corner temperature, state mean | 0.6893 V, 42.655 mV | 0.7748 V, 32.773 mV | 0.5856 V, 54.432 mV |
-| integrator-1 packet gains, ΔVBE and VBE | 0.99947, 0.99890 | 0.99940, 0.99957 | 0.99979, 0.99784 |
+| integrator-1 packet gains, ΔVBE and VBE | 0.99925, 0.99912 | 0.99899, 0.99972 | 0.99969, 0.99827 |
+| spread of one reading at 27 °C from the kT/C term, rms | 0.055 °C | 0.065 °C | 0.064 °C |
 
 At the crossed passive corners (signoff/crossings.toml, the same clean-clone run) the nominal error is 1.69 °C at
 hbt wcs with res bcs and 1.20 °C at hbt bcs with res wcs. With mismatch, 30 samples each, mean + 3σ is 2.23 °C and
