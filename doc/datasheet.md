@@ -135,8 +135,8 @@ modulator around the sequencer RTL in Icarus, with its parameters from simulatio
 extracted front end at the same corner and mismatch sample), the schematic (ngspice on the schematic blocks with the
 extracted front end, `rt_frontend` being the only drawn block), and the extracted layout alone. Runs:
 
-- CI: one run of `.ci/run` on a clean clone of commit 40a9fb5 (the figures are the same as those of the run of
-  e267c84).
+- CI: one run of `.ci/run` on a clean clone of commit f0edda6 (the analog and model figures are the same as those
+  of the runs of 40a9fb5 and e267c84).
 - Datasheet: the `signoff sim` line of `make datasheet` on commit 2cce107, which ran the `model` and `wakeup` benches
   at the three corners (the model with its 30 mismatch samples at each), then
   `python3 -m ruddytherm.datasheet` on that run's folder. Its figures equal those of the CI run.
@@ -191,11 +191,11 @@ third of that of a reading.
 
 | figure | result | limit | run |
 |---|---|---|---|
-| self-checking bench failures, three element-matching orders | 0 | 0 | CI FINAL |
-| outputs unknown after reset, RTL and gate level | 0 | 0 | CI FINAL |
-| worst setup slack, slow and fast corners, 5% derate | 248.4 ns | at least 0 | CI FINAL |
-| worst hold slack, slow and fast corners, 5% derate | 0.12 ns | at least 0 | CI FINAL |
-| routing DRC violations | 0 | 0 | CI FINAL |
+| self-checking bench failures, three element-matching orders | 0 | 0 | CI |
+| outputs unknown after reset, RTL and gate level | 0 | 0 | CI |
+| worst setup slack, slow and fast corners, 5% derate | 248.4 ns | at least 0 | CI |
+| worst hold slack, slow and fast corners, 5% derate | 0.12 ns | at least 0 | CI |
+| routing DRC violations | 0 | 0 | CI |
 | standard cells without fill, die | 724, 168 by 168 um | | flow of commit 1558a80 |
 
 The self-checking bench runs the sequencer RTL around the model in Icarus. For each conversion it rebuilds the
