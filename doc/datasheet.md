@@ -149,6 +149,7 @@ extracted front end, `rt_frontend` being the only drawn block), and the extracte
 | the same, mean + 3σ of 30 mismatch samples | | 0.60 °C | 1.37 °C | 0.93 °C | ±2.0 °C | model | CI |
 | element-matching part of that error, mean + 3σ | | 0.24 °C | 0.24 °C | 0.24 °C | 0.25 °C budget | model | CI |
 | the same error with the specified order, mean + 3σ | ORDER = 0 | 3.53 °C | 3.49 °C | 3.32 °C | not used | model | CI |
+| the same error with the permutation order, mean + 3σ | ORDER = 1 | 6.54 °C | 7.08 °C | 6.36 °C | not used | model | CI |
 | ones-density of one conversion | trim 0 | 0.4260 | 0.3363 | 0.5277 | 0.38 to 0.47 at tt, 0.25 to 0.60 | schematic | conversion |
 | model against transistors, \|ρ difference\| | one conversion from reset | 0.000207 | 0.000207 | 0.000138 | 0.002 | schematic and model | conversion |
 | ΔVBE error over a rotation, before trim | mean ± 3σ, 30 samples | −0.039% to +0.045% | | | ±0.1% | extracted | CI |
