@@ -172,6 +172,10 @@ module rt_logic_tb #(
     always @(posedge awake)
         held_cycles = 0;
 
+    // A power-down or reset abandons the conversion under way, so a valid from it is stale.
+    always @(negedge awake)
+        converting_now = 1'b0;
+
     always @(negedge ph) begin : phi2
         int state;
         #1;
@@ -314,16 +318,18 @@ module rt_logic_tb #(
         #10;
     endtask
 
-    // Waits until the conversion under way has run the given number of cycles.
+    // Waits until a conversion that has not yet reported has run the given number of cycles. The one whose valid
+    // has just been read still counts as converting until int_reset rises, so valid_seen tells the two apart.
     task automatic run_into_conversion(input int cycles);
         int edges;
         edges = 0;
-        while (!(converting_now && cycle_index >= cycles) && edges < TIMEOUT_EDGES) begin
+        while (!(converting_now && !valid_seen && cycle_index >= cycles) && edges < TIMEOUT_EDGES) begin
             @(negedge clk);
             edges++;
         end
         if (edges >= TIMEOUT_EDGES)
             fail($sformatf("no conversion reached cycle %0d", cycles));
+        $display("  in cycle %0d of the conversion", cycle_index);
     endtask
 
     task automatic expect_count(input string what, input int value, input int wanted);
@@ -435,15 +441,15 @@ module rt_logic_tb #(
         next_valid(value);
         expect_count("the conversion after a pd pulse between edges", value, reference);
 
-        // PD PULSE IN THE LAST CYCLE
-        // A power-down just before valid must not let the interrupted conversion report.
-        start_case("pd_pulse_in_last_cycle");
+        // PD PULSE JUST BEFORE VALID
+        // A power-down 1.5 clocks before valid must not let the interrupted conversion report.
+        start_case("pd_pulse_before_valid");
         run_into_conversion(CYCLES - 1);
         @(negedge clk);
         #300 pd = 1'b1;
         #300 pd = 1'b0;
         next_valid(value);
-        expect_count("the conversion after a pd pulse in the last cycle", value, reference);
+        expect_count("the conversion after a pd pulse just before valid", value, reference);
 
         // RST_N LOW IN MID-CONVERSION
         start_case("reset_mid_conversion");

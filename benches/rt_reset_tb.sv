@@ -91,8 +91,8 @@ module rt_reset_tb #(
         end
     end
 
+    // Checking is armed before the first clock edge after the release, so that edge is checked too.
     task automatic release_and_check();
-        @(posedge clk);
         checking = 1'b1;
         repeat (CHECKED_CLOCKS) @(posedge clk);
         checking = 1'b0;
