@@ -1,7 +1,6 @@
 """Plots and figures of the datasheet, read from the folders of one signoff run of the model and wakeup benches."""
 
 import argparse
-import inspect
 import io
 import json
 import re
@@ -19,7 +18,7 @@ from matplotlib.patches import Patch
 from PIL import Image
 
 from . import dvbe, readout, temperature
-from .waveform import MeasurementError, falling_edges, read
+from .waveform import MeasurementError, read
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
@@ -28,9 +27,6 @@ CONFIG = Path(__file__).parents[1] / "signoff" / "ruddytherm.toml"
 LIMIT_ROW = "temperature_error_mismatch"
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
-
-# The band is the bench's own tolerance, so that the plot and wakeup.time_us judge alike.
-SETTLING = inspect.signature(dvbe.wakeup).parameters["tolerance"].default
 
 
 # READERS
@@ -184,30 +180,15 @@ class Wakeup:
 
 
 def read_wakeup(folder, corner):
-    """ΔVBE of every cycle after the pd release against the final value of its own element-matching state, which is
-    the value at that state's last occurrence, as dvbe.wakeup defines it."""
+    """ΔVBE of every cycle after the pd release against the final value of its own element-matching state, as the
+    wakeup bench judges it."""
     folder = Path(folder)
     path = folder / "frontend.txt"
     wave = read(path)
     try:
-        settled = dvbe.wakeup(wave, tolerance=SETTLING)
-        release = falling_edges(wave.time, wave["pin"])[-1]
-        cycles = dvbe.cycle_samples(wave)
-        after = (cycles.time > release) & dvbe.dvbe_cycles(wave, cycles)
-        sequence = dvbe.states(wave, cycles)[after]
+        times, deviations, settled = dvbe.wakeup_series(wave)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
-    values = cycles.dvbe[after]
-    last = {state: index for index, state in enumerate(sequence)}
-    deviations = (values / values[[last[state] for state in sequence]] - 1) * 100
-    times = (cycles.time[after] - release) * 1e6
-
-    # same settling as the bench
-    unsettled = np.nonzero(np.abs(deviations) > SETTLING * 100)[0]
-    first = 0 if len(unsettled) == 0 else int(unsettled[-1]) + 1
-    if abs(times[first] - settled) > 1e-6:
-        raise MeasurementError(f"{path}: the series settles {times[first]:.4f} us after the release, "
-                               f"where dvbe.wakeup gives {settled:.4f} us")
     return Wakeup(corner, path, settled, times, deviations, front_end(folder))
 
 
@@ -277,7 +258,7 @@ def plot_error(corners, limit, run, path):
 
 def plot_wakeup(wakeups, run, path):
     fig, axes = figure()
-    band = SETTLING * 100
+    band = dvbe.WAKEUP_TOLERANCE * 100
     axes.axhspan(-band, band, color="0.85", label=f"±{band:g} % band")
     for wakeup in wakeups:
         axes.plot(wakeup.times_us, wakeup.deviations, marker=".", linewidth=1.0, color=COLOURS.get(wakeup.name),
@@ -313,7 +294,7 @@ def figures(corners, wakeups, noise_folder):
             f"{temperature.NOISE_CONVERSIONS} conversions at {readout.TRIM_TEMP_C:g} °C, "
             f"model with the {corner.front_end} front end")
     for wakeup in wakeups:
-        printed.append(f"{wakeup.name}: ΔVBE within {SETTLING * 100:g} % of its state's final value "
+        printed.append(f"{wakeup.name}: ΔVBE within {dvbe.WAKEUP_TOLERANCE * 100:g} % of its state's final value "
                        f"{wakeup.time_us:.2f} µs after the pd release ({wakeup.path}), "
                        f"whole circuit on transistors with the {wakeup.front_end} front end")
     return printed

@@ -14,6 +14,7 @@ CHARGE = 1.602176634e-19
 ROTATION = 12
 RATIO = 5
 SOURCES = 6
+WAKEUP_TOLERANCE = 1e-3          # of each state's final ΔVBE
 SELECTS = (*(f"dir{index}" for index in range(SOURCES)), "swap", "bs")
 
 
@@ -142,10 +143,16 @@ def rotation(wave):
     return float(np.mean(last)), float(np.mean(last) / ref - 1) * 100, float(worst)
 
 
-def wakeup(wave, release_signal="pin", tolerance=1e-3):
+def wakeup(wave, release_signal="pin", tolerance=WAKEUP_TOLERANCE):
     """Time in microseconds from the power-down pin falling to the end of phi1 of the first cycle from which every
     ΔVBE stays within the tolerance of the final value of its own element-matching state, which is the value at that
     state's last occurrence."""
+    return wakeup_series(wave, release_signal, tolerance)[2]
+
+
+def wakeup_series(wave, release_signal="pin", tolerance=WAKEUP_TOLERANCE):
+    """The wake-up of every ΔVBE cycle after the release: its end of phi1 in microseconds from the release, its
+    deviation from its own state's final value in percent, and the wake-up time in microseconds."""
     releases = falling_edges(wave.time, wave[release_signal])
     if len(releases) == 0:
         raise MeasurementError(f"{release_signal} is never released")
@@ -161,12 +168,12 @@ def wakeup(wave, release_signal="pin", tolerance=1e-3):
     last = {state: index for index, state in enumerate(sequence)}
     _check_sign(dvbe[list(last.values())])
     final = dvbe[[last[state] for state in sequence]]
-    settled = np.abs(dvbe / final - 1) <= tolerance
-    unsettled = np.nonzero(~settled)[0]
+    deviation = dvbe / final - 1
+    unsettled = np.nonzero(np.abs(deviation) > tolerance)[0]
     first = 0 if len(unsettled) == 0 else int(unsettled[-1]) + 1
     if first >= min(last.values()):
         raise MeasurementError("ΔVBE has not settled before the last occurrence of every state, so no final value can be trusted")
-    return float(times[first] - release) * 1e6
+    return (times - release) * 1e6, deviation * 100, float(times[first] - release) * 1e6
 
 
 def _check_sign(dvbe):
