@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import model
+from .temperature import PRODUCT_ORDER
 from .dvbe import BOLTZMANN, CHARGE, RATIO
 from .waveform import MeasurementError
 
@@ -18,7 +19,6 @@ LOGIC_BENCH = ROOT / "benches" / "rt_logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "rt_reset_tb.sv"
 MODULATOR = ROOT / "model" / "rt_modulator_model.sv"
 ORDERS = model.ORDERS
-PRODUCT_ORDER = "bitstream"        # the sequencer's default, which the synthesised netlist holds
 RESET_SCENARIOS = 5                # power-up orders of rst_n, pd and the clock in the reset test
 
 # FRONT END OF THE BENCH
@@ -33,7 +33,8 @@ VBE_ERROR = 0.5e-3                 # V, peak
 
 
 def front_end():
-    """A characterisation in the model's layout, from the equations of an ideal diode pair."""
+    """A characterisation in the model's layout, from the equations of a diode pair with a fixed pattern of state
+    errors."""
     vbe, dvbe = [], []
     for temp in TEMPERATURES:
         ideal = EMISSION * BOLTZMANN * (temp + 273.15) / CHARGE * math.log(RATIO)
@@ -55,9 +56,9 @@ def front_end():
 
 def run_bench(image, options, log):
     try:
-        done = subprocess.run(["vvp", "-n", str(image), *options], capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasurementError(f"vvp did not finish ({error})") from None
+        done = subprocess.run(["vvp", "-n", str(image), *options], capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"vvp did not start ({error})") from None
     output = done.stdout + done.stderr
     log.write_text(output)
     if done.returncode != 0 or "FATAL" in output or "ERROR" in output:
@@ -79,9 +80,9 @@ def synthesise(folder):
               f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean; write_verilog -noattr {netlist}")
     try:
         done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-p", script], capture_output=True,
-                              text=True, timeout=300, env={**os.environ, "TMPDIR": "/tmp"})
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MeasurementError(f"yosys did not finish ({error})") from None
+                              text=True, env={**os.environ, "TMPDIR": "/tmp"})
+    except OSError as error:
+        raise MeasurementError(f"yosys did not start ({error})") from None
     if done.returncode != 0 or not netlist.is_file() or "module rt_sequencer" not in netlist.read_text():
         raise MeasurementError(f"the sequencer did not synthesise: {(done.stdout + done.stderr).strip()[-2000:]}")
     return netlist, cells
