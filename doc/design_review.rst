@@ -94,7 +94,7 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - corrupts a result
      - pd high or rst_n low presets both synchroniser stages asynchronously, and the synchroniser output resets the
        sequencing state. Every power-down ends in a wake-up and a new conversion.
-     - The ``logic`` bench: clk stopped while pd is high, pd pulses between two edges and in the last cycle, and rst_n
+     - The ``logic`` bench: clk stopped while pd is high, pd pulses between two edges and 1.5 clocks before valid, and rst_n
        low in mid-conversion, each followed by a wake-up and a whole conversion with no stale valid. The planted
        fault ``sequencer_sync_preset`` drops the preset and is caught there.
    * - S2

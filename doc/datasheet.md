@@ -203,7 +203,7 @@ The self-checking bench runs the sequencer RTL around the model in Icarus. For e
 count from the bitstream and the trim on the pins, and it checks the sinc2 weights (an all-ones bitstream counts
 14,520), the trim and its clamp, one valid a conversion, the wake-up count, and the order of the element-matching
 states. It also runs a power-down with the clock running, with the clock stopped, a pd pulse between two edges and
-in the last cycle, and rst_n low in mid-conversion and for several clocks. Each of these must end in a wake-up and a
+1.5 clocks before valid, and rst_n low in mid-conversion and for several clocks. Each of these must end in a wake-up and a
 whole new conversion with no stale valid. The reset test checks every output bit from the first clock after the
 release, at RTL for each order and on the netlist that Yosys maps onto sg13g2_stdcell. The flow is the kit's stock
 OpenROAD flow (`flow/run.py`), timed one Liberty corner at a time (slow 1.08 V 125 °C and fast 1.32 V −40 °C) on
