@@ -49,24 +49,24 @@ layout. The worst corner is named beside each figure.
 
 | row of the specification | limit | result | source | run |
 |---|---|---|---|---|
-| temperature error after the trim, −40 to 105 °C | ±2.0 °C (stretch ±1.0) | 0.88 °C, slow_cold | model | CI f0edda6 |
-| the same with mismatch, mean + 3σ of 30 samples | ±2.0 °C | 1.37 °C, slow_cold | model | CI f0edda6 |
-| ΔVBE error over a rotation, mean ± 3σ of 30 samples | ±0.1% | −0.039% to +0.045%, tt | extracted | CI f0edda6 |
-| ΔVBE error of a single state, mean ± 3σ | reported | −20.2% to +20.6%, tt | extracted | CI f0edda6 |
+| temperature error after the trim, −40 to 105 °C | ±2.0 °C (stretch ±1.0) | 0.88 °C, slow_cold | model | CI 7d6432a |
+| the same with mismatch, mean + 3σ of 30 samples | ±2.0 °C | 1.37 °C, slow_cold | model | CI 7d6432a |
+| ΔVBE error over a rotation, mean ± 3σ of 30 samples | ±0.1% | −0.039% to +0.045%, tt | extracted | CI 7d6432a |
+| ΔVBE error of a single state, mean ± 3σ | reported | −20.2% to +20.6%, tt | extracted | CI 7d6432a |
 | model against transistors, \|ρ difference\| of a conversion | 0.002 | 0.000207, tt and slow_cold | schematic and model | conversion, outside CI |
 | ones-density of one conversion | 0.38 to 0.47 at tt, 0.25 to 0.60 | 0.4260 tt, 0.3363 to 0.5277 | schematic | conversion, outside CI |
-| wake-up, pd release to ΔVBE within 0.1% | 40 us (stretch 20) | 21.25 us, slow_cold | schematic | CI f0edda6 |
-| analog current, converting | 100 uA at tt | 29.86 uA | schematic | CI f0edda6 |
-| analog current, power-down | 0.5 uA at fast_hot | 0.061 uA | schematic | CI f0edda6 |
-| bias start-up and restart | 20 us | 2.58 us and 3.76 us, slow_cold | schematic | CI f0edda6 |
-| integrator and common-mode loop phase margins | 60° and 45° | 80.1° fast_hot, 79.7° slow_cold | schematic | CI f0edda6 |
-| self-checking sequencer bench, failures | 0 | 0 | RTL, Icarus | CI f0edda6 |
-| outputs unknown after reset | 0 | 0 | RTL and gate level, Icarus | CI f0edda6 |
-| setup and hold slack, slow and fast corners, 5% derate | at least 0 | 248.4 ns and 0.12 ns | routed sequencer | CI f0edda6 |
-| routing violations | 0 | 0 | routed sequencer | CI f0edda6 |
+| wake-up, pd release to ΔVBE within 0.1% | 40 us (stretch 20) | 21.25 us, slow_cold | schematic | CI 7d6432a |
+| analog current, converting | 100 uA at tt | 29.86 uA | schematic | CI 7d6432a |
+| analog current, power-down | 0.5 uA at fast_hot | 0.061 uA | schematic | CI 7d6432a |
+| bias start-up and restart | 20 us | 2.58 us and 3.76 us, slow_cold | schematic | CI 7d6432a |
+| integrator and common-mode loop phase margins | 60° and 45° | 80.1° fast_hot, 79.7° slow_cold | schematic | CI 7d6432a |
+| self-checking sequencer bench, failures | 0 | 0 | RTL, Icarus | CI 7d6432a |
+| outputs unknown after reset | 0 | 0 | RTL and gate level, Icarus | CI 7d6432a |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 | 248.4 ns and 0.12 ns | routed sequencer | CI 7d6432a |
+| routing violations | 0 | 0 | routed sequencer | CI 7d6432a |
 
-Runs: "CI f0edda6" is one run of `.ci/run` on a clean clone of that commit (34 min 39 s on 8 cores), whose analog
-and model figures equal those of the runs of 40a9fb5 and e267c84. "conversion" is `signoff sim benches/long.toml
+Runs: "CI 7d6432a" is one run of `.ci/run` on a clean clone of that commit (34 min 41 s on 8 cores), whose analog and
+model figures equal those of the runs of f0edda6, 40a9fb5 and e267c84. "conversion" is `signoff sim benches/long.toml
 conversion` at each corner on the circuits of commit 4e1a19a, outside CI, with the agreement script rerun by hand on
 its saved run folders. The sequencer's rows come from its `logic` and `flow` benches (`doc/datasheet.md`, Logic).
 
@@ -101,11 +101,11 @@ self-heating node receives NaN (`signoff/pending`). Design failures, each with i
 
 ### Temperature error on the model
 
-Runs: one run of `.ci/run` on a clean clone of commit f0edda6 (the figures equal those of 40a9fb5 and e267c84),
-signoff/ruddytherm.toml and signoff/crossings.toml, bench `model`. The readout curve T(count / W) is fitted once on
-the typical model without noise (`model/readout_curve.json`, `make readout-curve`, largest residual 0.096 °C). The
-trim code is the curve's count at 27 °C less the mean of eight conversions there, applied through the trim pins.
-Every figure is the model's, with its parameters from the schematic blocks and the extracted front end at the
+Runs: one run of `.ci/run` on a clean clone of commit 7d6432a (the figures equal those of f0edda6, 40a9fb5 and
+e267c84), signoff/ruddytherm.toml and signoff/crossings.toml, bench `model`. The readout curve T(count / W) is fitted
+once on the typical model without noise (`model/readout_curve.json`, `make readout-curve`, largest residual 0.096
+°C). The trim code is the curve's count at 27 °C less the mean of eight conversions there, applied through the trim
+pins. Every figure is the model's, with its parameters from the schematic blocks and the extracted front end at the
 corner.
 
 | figure | limit | tt | slow_cold | fast_hot |
@@ -134,8 +134,8 @@ own, and three recorded attempts on the bias copy and the number of npn13G2 a si
 
 The planted fault of the VBE unit capacitor (1.5 times its area in both halves of integrator 1) moves the tt error
 to 64.5 °C, with the trim code clipped at 255 (`signoff sim signoff/ruddytherm.toml model --corner tt` on a patched
-copy). The clean-clone run of f0edda6 caught it at 66.6 °C (slow_cold), with the bias fault and the sequencer's
-synchroniser fault (63 failures of the logic bench): faults 3 of 3, and the layout fault in signoff/frontend.toml.
+copy). The clean-clone run of 7d6432a caught it at 66.6 °C (slow_cold), with the bias fault and the sequencer's
+synchroniser fault (36 failures of the logic bench): faults 3 of 3, and the layout fault in signoff/frontend.toml.
 
 VBE falls below 0.65 V, the lower end of the range that the kit's npn13G2 model states, from about 60 °C up at every
 corner, so the hot end of VBE(T) is the model's extrapolation.
@@ -160,8 +160,8 @@ own deck, and was run again by hand on the three saved run folders:
 
 ### Blocks and whole circuit
 
-Runs: one run of `.ci/run` on a clean clone of commit f0edda6 (signoff/ruddytherm.toml and signoff/frontend.toml),
-whose figures equal those of the runs of 40a9fb5 and e267c84. Schematic blocks with the extracted front end.
+Runs: one run of `.ci/run` on a clean clone of commit 7d6432a (signoff/ruddytherm.toml and signoff/frontend.toml),
+whose figures equal those of the runs of f0edda6, 40a9fb5 and e267c84. Schematic blocks with the extracted front end.
 
 | figure | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|

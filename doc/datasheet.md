@@ -135,8 +135,8 @@ modulator around the sequencer RTL in Icarus, with its parameters from simulatio
 extracted front end at the same corner and mismatch sample), the schematic (ngspice on the schematic blocks with the
 extracted front end, `rt_frontend` being the only drawn block), and the extracted layout alone. Runs:
 
-- CI: one run of `.ci/run` on a clean clone of commit f0edda6 (the analog and model figures are the same as those
-  of the runs of 40a9fb5 and e267c84).
+- CI: one run of `.ci/run` on a clean clone of commit 7d6432a (the analog and model figures are the same as those
+  of the runs of f0edda6, 40a9fb5 and e267c84).
 - Datasheet: the `signoff sim` line of `make datasheet` on commit 2cce107, which ran the `model` and `wakeup` benches
   at the three corners (the model with its 30 mismatch samples at each), then
   `python3 -m ruddytherm.datasheet` on that run's folder. Its figures equal those of the CI run.
