@@ -59,13 +59,13 @@ rp2db np2db phi2d_b 500
 * Cycle 0 holds the integrator in reset while the bias starts. Cycles 1 to 4 are DVBE in order 0, VBE
 * in order 1, VBE in order 0 and DVBE in order 1. The order turns over every cycle, as the sequencer
 * turns it, because each turn moves y1 by the OTA offset before integrator 2 samples it. bs and
-* order move 3.75 us into a cycle.
+* order move 2.5 us into a cycle.
 vrst nrst 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
 vrstb nrstb 0 pwl(0 0 10u 0 10.005u {vdd})
-vbs nbs 0 pwl(0 0 23.75u 0 23.751u {vdd} 43.75u {vdd} 43.751u 0)
-vbsb nbsb 0 pwl(0 {vdd} 23.75u {vdd} 23.751u 0 43.75u 0 43.751u {vdd})
-vord nord 0 pwl(0 0 23.75u 0 23.751u {vdd} 33.75u {vdd} 33.751u 0 43.75u 0 43.751u {vdd} 53.75u {vdd} 53.751u 0)
-vordb nordb 0 pwl(0 {vdd} 23.75u {vdd} 23.751u 0 33.75u 0 33.751u {vdd} 43.75u {vdd} 43.751u 0 53.75u 0 53.751u {vdd})
+vbs nbs 0 pwl(0 0 22.5u 0 22.501u {vdd} 42.5u {vdd} 42.501u 0)
+vbsb nbsb 0 pwl(0 {vdd} 22.5u {vdd} 22.501u 0 42.5u 0 42.501u {vdd})
+vord nord 0 pwl(0 0 22.5u 0 22.501u {vdd} 32.5u {vdd} 32.501u 0 42.5u 0 42.501u {vdd} 52.5u {vdd} 52.501u 0)
+vordb nordb 0 pwl(0 {vdd} 22.5u {vdd} 22.501u 0 32.5u 0 32.501u {vdd} 42.5u {vdd} 42.501u 0 52.5u 0 52.501u {vdd})
 rrst nrst rst 1k
 rrstb nrstb rst_b 1k
 rbs nbs bs 1k

@@ -16,12 +16,12 @@ STATES = 12
 SOURCES = 6
 CONVERSION_CYCLES = 240
 CYCLE_US = 10.0
-EDGE_US = 3.75          # the falling clock edge in slot 1, from the cycle start
+EDGE_US = 2.5           # the rising clock edge that starts slot 1, from the cycle start
 LINES = [*(f"dir{index}" for index in range(SOURCES)), "swap", "order", "bs"]
 
 # level-shifter paths, in ns
-FALL_DELAY, FALL_TIME = 0.9, 0.7
-RISE_DELAY, RISE_TIME = 2.5, 1.0
+FALL_DELAY, FALL_TIME = 3.1, 1.0
+RISE_DELAY, RISE_TIME = 0.8, 0.7
 PATH_STEP = 0.1
 
 ORDER_NAMES = {0: "specified order", 1: "permutation order", 2: "bitstream-controlled order"}
@@ -84,7 +84,7 @@ def levels(state, order_line, bs):
 
 
 def pwl(path, values):
-    """PWL points of one line whose level is values[n] in cycle n, switched 3.75 us into each cycle."""
+    """PWL points of one line whose level is values[n] in cycle n, switched 2.5 us into each cycle."""
     def level(high):
         return "{vdd}" if high else "0"
     points = [f"0.000000u {level(values[0])}"]
@@ -111,7 +111,7 @@ def drive(order, bits, command, table=None):
         rule = "state k from the ΔVBE or the VBE counter that bs selects"
     text = [f"{BEGIN} {command}",
             f"* {ORDER_NAMES[order]}, {rule}",
-            "* one settling cycle first, every line registered on the clock edge 3.75 us into phi1"]
+            "* one settling cycle first, every line registered on the clock edge 2.5 us into phi1"]
     for path, name in enumerate(LINES):
         values = [row[path] for row in table_of_levels]
         text.append(f"vg{name} g{name} 0 pwl({pwl(path, values)})")

@@ -11,14 +11,19 @@ vm2 vdda vdda2 0
 
 * LOGIC DRIVE
 * four pulses at 400 kHz, edges 1.25 us apart as the sequencer's fastest
+* The sequencer drives both polarities, each through its own inverter.
 vclk src 0 pulse(0 {vddd} 1u 1n 1n 1.249u 2.5u 4)
+vclkb srcb 0 pulse({vddd} 0 1u 1n 1n 1.249u 2.5u 4)
 rsrc src a 1k
-xbuf1 in1 a vddd 0 sg13g2_buf_1
-xbuf2 in2 a vddd 0 sg13g2_buf_1
+rsrcb srcb ab 1k
+xinv1 in1 ab vddd 0 sg13g2_inv_1
+xinv1b in1b a vddd 0 sg13g2_inv_1
+xinv2 in2 ab vddd 0 sg13g2_inv_1
+xinv2b in2b a vddd 0 sg13g2_inv_1
 
 * DEVICES UNDER TEST
-xlu vddd vdda1 0 in1 out1 outb1 rt_levelup
-xls vddd vdda2 0 in2 out2 outb2 rt_levelup_set
+xlu vddd vdda1 0 in1 in1b out1 outb1 rt_levelup
+xls vddd vdda2 0 in2 in2b out2 outb2 rt_levelup_set
 
 * SWITCH-GATE LOADS
 * about 100 fF on each output: steering-switch gates and the wire
@@ -35,8 +40,9 @@ xw4 outb2 0 cparasitic c=50f
 * VDDD ABSENT WHILE VDDA RAMPS
 vdda3 vdda3 0 pwl(0 0 1u 0 6u {vdd})
 vddd3 vddd3 0 0
-xbuf3 in3 vddd3 vddd3 0 sg13g2_buf_1
-xps vddd3 vdda3 0 in3 out3 outb3 rt_levelup_set
+xinv3 in3 vddd3 vddd3 0 sg13g2_inv_1
+xinv3b in3b vddd3 vddd3 0 sg13g2_inv_1
+xps vddd3 vdda3 0 in3 in3b out3 outb3 rt_levelup_set
 xw5 out3 0 cparasitic c=100f
 xw6 outb3 0 cparasitic c=100f
 
@@ -44,8 +50,9 @@ xw6 outb3 0 cparasitic c=100f
 * The keeper must flip the pair on its own once vddd has gone.
 vdda4 vdda4 0 {vdd}
 vddd4 vddd4 0 pwl(0 {vddd} 3u {vddd} 3.1u 0)
-xbuf4 in4 0 vddd4 0 sg13g2_buf_1
-xds vddd4 vdda4 0 in4 out4 outb4 rt_levelup_set
+xinv4 in4 vddd4 vddd4 0 sg13g2_inv_1
+xinv4b in4b 0 vddd4 0 sg13g2_inv_1
+xds vddd4 vdda4 0 in4 in4b out4 outb4 rt_levelup_set
 xw7 out4 0 cparasitic c=100f
 xw8 outb4 0 cparasitic c=100f
 
@@ -127,5 +134,6 @@ let drop_settle_us = 1e6 * (drop_flip - 3.1u)
 print delay_rise_ns delay_fall_ns fall_lead_ns swing_fraction
 print i_static_na lu_static_low_na lu_static_high_na set_static_low_na set_static_high_na
 print set_out_v set_outb_v set_out_fraction drop_out_v drop_outb_v drop_settle_us
+rusage all
 .endc
 .end

@@ -26,7 +26,7 @@ module rt_logic_tb #(
     logic              rst_n = 1'bx;
     logic              pd = 1'bx;
     logic signed [8:0] trim = '0;
-    logic              ph, strobe, swap, order, bs, int_reset, valid;
+    logic              ph, swap, order, bs, int_reset, valid;
     logic        [5:0] dir;
     logic       [14:0] count;
 
@@ -42,12 +42,12 @@ module rt_logic_tb #(
 
     rt_sequencer #(.ORDER(ORDER)) sequencer (
         .clk(clk), .rst_n(rst_n), .pd(pd), .cmp(cmp), .trim(trim),
-        .ph(ph), .strobe(strobe), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
+        .ph(ph), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
         .count(count), .valid(valid)
     );
 
     rt_modulator_model modulator (
-        .ph(ph), .strobe(strobe), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
+        .ph(ph), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
         .temperature_index(temperature_index), .cmp(model_cmp)
     );
 
@@ -112,14 +112,14 @@ module rt_logic_tb #(
 
     // POWER-DOWN STATE
     // Every output to the analog is static while pd is high, and the integrators are held in reset.
-    always @(ph or strobe or dir or swap or order or bs or int_reset or valid)
+    always @(ph or dir or swap or order or bs or int_reset or valid)
         if (pd === 1'b1 && $realtime > sleep_time + 1.0)
-            fail($sformatf("an output moved in power-down (ph %b strobe %b dir %b swap %b order %b bs %b int_reset %b)",
-                           ph, strobe, dir, swap, order, bs, int_reset));
+            fail($sformatf("an output moved in power-down (ph %b dir %b swap %b order %b bs %b int_reset %b)",
+                           ph, dir, swap, order, bs, int_reset));
 
     always @(posedge pd) begin
         #1;
-        if (int_reset !== 1'b1 || ph !== 1'b0 || strobe !== 1'b0 || bs !== 1'b0 || swap !== 1'b0
+        if (int_reset !== 1'b1 || ph !== 1'b0 || bs !== 1'b0 || swap !== 1'b0
             || order !== 1'b0 || dir !== 6'b000001 || valid !== 1'b0)
             fail("power-down did not reach its state at once");
     end

@@ -5,7 +5,7 @@ module rt_reset_tb #(
 );
 
     localparam int HALF_PERIOD_NS = 1250;
-    localparam int OUTPUTS = 28;             // output bits
+    localparam int OUTPUTS = 27;             // output bits
     localparam int CHECKED_CLOCKS = 2100;    // two conversions and the wake-up
 
     // The pins leave their unknown state 1 ns into the run, as the supply comes up, so that the asynchronous
@@ -15,7 +15,7 @@ module rt_reset_tb #(
     logic              pd = 1'bx;
     logic              cmp = 1'b0;
     logic signed [8:0] trim = -9'sd3;
-    logic              ph, strobe, swap, order, bs, int_reset, valid;
+    logic              ph, swap, order, bs, int_reset, valid;
     logic        [5:0] dir;
     logic       [14:0] count;
     logic [OUTPUTS-1:0] outputs;
@@ -27,24 +27,23 @@ module rt_reset_tb #(
     rt_sequencer #(.ORDER(ORDER)) sequencer (
 `endif
         .clk(clk), .rst_n(rst_n), .pd(pd), .cmp(cmp), .trim(trim),
-        .ph(ph), .strobe(strobe), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
+        .ph(ph), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
         .count(count), .valid(valid)
     );
 
-    assign outputs = {valid, count, int_reset, bs, order, swap, dir, strobe, ph};
+    assign outputs = {valid, count, int_reset, bs, order, swap, dir, ph};
 
     function automatic string bit_name(input int index);
         string name;
         case (index)
             0:       name = "ph";
-            1:       name = "strobe";
-            8:       name = "swap";
-            9:       name = "order";
-            10:      name = "bs";
-            11:      name = "int_reset";
-            27:      name = "valid";
-            default: if (index < 8) name = $sformatf("dir[%0d]", index - 2);
-                     else name = $sformatf("count[%0d]", index - 12);
+            7:       name = "swap";
+            8:       name = "order";
+            9:       name = "bs";
+            10:      name = "int_reset";
+            26:      name = "valid";
+            default: if (index < 7) name = $sformatf("dir[%0d]", index - 1);
+                     else name = $sformatf("count[%0d]", index - 11);
         endcase
         return name;
     endfunction
@@ -59,10 +58,10 @@ module rt_reset_tb #(
     end
 
     // COMPARATOR
-    // A known pseudo-random decision at each strobe, so that both bitstream values occur.
+    // A known pseudo-random decision at each strobe, as phi1 begins, so that both bitstream values occur.
     logic [15:0] lfsr = 16'hace1;
 
-    always @(posedge strobe) begin
+    always @(posedge ph) begin
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         #200 cmp = lfsr[0];
     end

@@ -91,8 +91,9 @@ vpd pd_source 0 pwl(0 0 1u {vddd} {pd_time} {vddd} {pd_time + 2n} 0 {sleep_time}
 rpd pd_source pd 1k
 vtrim trim_source 0 0
 
-* pd is buffered to the analog straight from the pin
+* pd is buffered to the analog straight from the pin, in both polarities
 xbpd pd_analog pd vddd 0 sg13g2_buf_1
+xipd pd_analog_b pd vddd 0 sg13g2_inv_1
 
 * SEQUENCER
 .model sequencer d_cosim simulation="$ROOT/build/cosim/rt_sequencer_cosim.so"
@@ -102,27 +103,42 @@ xbpd pd_analog pd vddd 0 sg13g2_buf_1
 abridge_in [clk rst_n pd cmp trim_source] [d_clk d_rst_n d_pd d_cmp d_zero] to_logic
 aseq [d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_cmp d_pd d_rst_n d_clk]
 + [d_valid d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
-+ d_int_reset d_bs d_order d_swap d_dir5 d_dir4 d_dir3 d_dir2 d_dir1 d_dir0 d_strobe d_ph] sequencer
-abridge_out [d_ph d_strobe d_dir0 d_dir1 d_dir2 d_dir3 d_dir4 d_dir5 d_swap d_order d_bs d_int_reset]
-+ [ph_q strobe_q dir0_q dir1_q dir2_q dir3_q dir4_q dir5_q swap_q order_q bs_q int_reset_q] to_rail
++ d_int_reset_b d_int_reset d_bs_b d_bs d_order_b d_order d_swap_b d_swap
++ d_dir5_b d_dir4_b d_dir3_b d_dir2_b d_dir1_b d_dir0_b d_dir5 d_dir4 d_dir3 d_dir2 d_dir1 d_dir0 d_ph_b d_ph] sequencer
+abridge_out [d_ph d_ph_b d_dir0 d_dir1 d_dir2 d_dir3 d_dir4 d_dir5 d_dir0_b d_dir1_b d_dir2_b d_dir3_b d_dir4_b d_dir5_b
++ d_swap d_swap_b d_order d_order_b d_bs d_bs_b d_int_reset d_int_reset_b]
++ [ph_q ph_bq dir0_q dir1_q dir2_q dir3_q dir4_q dir5_q dir0_bq dir1_bq dir2_bq dir3_bq dir4_bq dir5_bq
++ swap_q swap_bq order_q order_bq bs_q bs_bq int_reset_q int_reset_bq] to_rail
 abridge_count [d_valid d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [valid c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_unit
 
 * output drivers of the sequencer
-xbph ph ph_q vddd 0 sg13g2_buf_2
-xbstb strobe strobe_q vddd 0 sg13g2_buf_2
-xbd0 dir0 dir0_q vddd 0 sg13g2_buf_2
-xbd1 dir1 dir1_q vddd 0 sg13g2_buf_2
-xbd2 dir2 dir2_q vddd 0 sg13g2_buf_2
-xbd3 dir3 dir3_q vddd 0 sg13g2_buf_2
-xbd4 dir4 dir4_q vddd 0 sg13g2_buf_2
-xbd5 dir5 dir5_q vddd 0 sg13g2_buf_2
-xbswap swap swap_q vddd 0 sg13g2_buf_2
-xbord order order_q vddd 0 sg13g2_buf_2
-xbbs bs bs_q vddd 0 sg13g2_buf_2
-xbrst int_reset int_reset_q vddd 0 sg13g2_buf_2
+* Each line and its complement leave through an inverter from the other polarity, as from a flop's Q and QN.
+xiph ph ph_bq vddd 0 sg13g2_inv_1
+xiphb ph_b ph_q vddd 0 sg13g2_inv_1
+xid0 dir0 dir0_bq vddd 0 sg13g2_inv_1
+xid1 dir1 dir1_bq vddd 0 sg13g2_inv_1
+xid2 dir2 dir2_bq vddd 0 sg13g2_inv_1
+xid3 dir3 dir3_bq vddd 0 sg13g2_inv_1
+xid4 dir4 dir4_bq vddd 0 sg13g2_inv_1
+xid5 dir5 dir5_bq vddd 0 sg13g2_inv_1
+xid0b dir0_b dir0_q vddd 0 sg13g2_inv_1
+xid1b dir1_b dir1_q vddd 0 sg13g2_inv_1
+xid2b dir2_b dir2_q vddd 0 sg13g2_inv_1
+xid3b dir3_b dir3_q vddd 0 sg13g2_inv_1
+xid4b dir4_b dir4_q vddd 0 sg13g2_inv_1
+xid5b dir5_b dir5_q vddd 0 sg13g2_inv_1
+xiswap swap swap_bq vddd 0 sg13g2_inv_1
+xiswapb swap_b swap_q vddd 0 sg13g2_inv_1
+xiord order order_bq vddd 0 sg13g2_inv_1
+xiordb order_b order_q vddd 0 sg13g2_inv_1
+xibs bs bs_bq vddd 0 sg13g2_inv_1
+xibsb bs_b bs_q vddd 0 sg13g2_inv_1
+xirst int_reset int_reset_bq vddd 0 sg13g2_inv_1
+xirstb int_reset_b int_reset_q vddd 0 sg13g2_inv_1
 
 * ANALOG
-xdut vdda vddd 0 pd_analog ph strobe dir0 dir1 dir2 dir3 dir4 dir5 swap order bs int_reset cmp rt_analog
+xdut vdda vddd 0 pd_analog pd_analog_b ph ph_b dir0 dir1 dir2 dir3 dir4 dir5 dir0_b dir1_b dir2_b dir3_b dir4_b dir5_b
++ swap swap_b order order_b bs bs_b int_reset int_reset_b cmp rt_analog
 * the comparator output drives the sequencer's input register
 xcmpload cmp_buffered cmp vddd 0 sg13g2_buf_1

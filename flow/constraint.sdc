@@ -20,8 +20,8 @@ set_load 0.01 [all_outputs]    ;# 10 fF
 # stay timed.
 set_input_delay $io_delay -clock clk [get_ports {rst_n pd trim[*]}]
 
-# The comparator is strobed on the rising edge and cmp is registered on the falling edge, so it gets
-# 40% of the period to settle.
+# The comparator is strobed on the rising edge that starts phi1 and cmp is registered on the next rising edge.
+# The delay below is the comparator's own share of that slot.
 set_input_delay [expr {0.4 * $clk_period}] -clock clk [get_ports cmp]
 
 # OUTPUT DELAYS

@@ -16,18 +16,18 @@ module rt_model_tb #(
     logic              valid;
 
     // SEQUENCER TO ANALOG
-    logic       ph, strobe, swap, order, bs, int_reset, cmp;
+    logic       ph, swap, order, bs, int_reset, cmp;
     logic [5:0] dir;
     int         temperature_index = 0;
 
     rt_sequencer #(.ORDER(ORDER)) sequencer (
         .clk(clk), .rst_n(rst_n), .pd(pd), .cmp(cmp), .trim(trim),
-        .ph(ph), .strobe(strobe), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
+        .ph(ph), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
         .count(count), .valid(valid)
     );
 
     rt_modulator_model modulator (
-        .ph(ph), .strobe(strobe), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
+        .ph(ph), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
         .temperature_index(temperature_index), .cmp(cmp)
     );
 

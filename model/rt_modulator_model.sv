@@ -4,7 +4,6 @@ module rt_modulator_model #(
     parameter int MAX_TEMPERATURES = 64
 ) (
     input  logic       ph,
-    input  logic       strobe,
     input  logic [5:0] dir,
     input  logic       swap,
     input  logic       order,
@@ -134,9 +133,10 @@ module rt_modulator_model #(
     endfunction
 
     // COMPARATOR
-    // bs = 1 lowers both y1 and y2, so cmp is 1 while y2 is above the threshold. A tie, which only the first cycle
-    // after a reset with no offsets can give, resolves to 1 as the transistors did at tt.
-    always @(posedge strobe)
+    // The comparator is strobed as phi1 begins. bs = 1 lowers both y1 and y2, so cmp is 1 while y2 is above the
+    // threshold. A tie, which only the first cycle after a reset with no offsets can give, resolves to 1 as the
+    // transistors did at tt.
+    always @(posedge ph)
         cmp <= (y2 + comparator_offset >= 0.0);
 
     // RESET

@@ -11,8 +11,7 @@ module rt_sequencer #(
     input  logic              pd,
     input  logic              cmp,
     input  logic signed [8:0] trim,
-    output logic              ph,        // 1 in slots 0 and 1 (phi1)
-    output logic              strobe,    // comparator evaluate, slot 1
+    output logic              ph,        // 1 in slots 0 and 1 (phi1); the comparator evaluates while it is high
     output logic        [5:0] dir,       // 1 steers a source to qa
     output logic              swap,
     output logic              order,
@@ -50,13 +49,11 @@ module rt_sequencer #(
 
     always_ff @(posedge clk or posedge asleep)
         if (asleep) begin
-            slot   <= 2'd3;
-            ph     <= 1'b0;
-            strobe <= 1'b0;
+            slot <= 2'd3;
+            ph   <= 1'b0;
         end else begin
-            slot   <= next_slot;
-            ph     <= (next_slot == 2'd0) || (next_slot == 2'd1);
-            strobe <= (next_slot == 2'd1);
+            slot <= next_slot;
+            ph   <= (next_slot == 2'd0) || (next_slot == 2'd1);
         end
 
     // CYCLE CONTROL
@@ -134,11 +131,11 @@ module rt_sequencer #(
     logic [3:0] dvbe_state;
     logic [3:0] vbe_state;
 
-    always_ff @(negedge clk or posedge asleep)
+    always_ff @(posedge clk or posedge asleep)
         if (asleep) begin
             dvbe_state <= '0;
             vbe_state  <= '0;
-        end else if (slot == 2'd1) begin
+        end else if (slot == 2'd0) begin
             if (!converting) begin
                 dvbe_state <= '0;
                 vbe_state  <= '0;
@@ -160,21 +157,22 @@ module rt_sequencer #(
         endcase
 
     // SELECTS AND BITSTREAM
-    // Every select moves on the falling edge in the middle of slot 1: the comparator has had half a slot to decide,
-    // and the diode nodes have a full slot to settle before phi1 ends.
+    // Every select moves on the rising edge that starts slot 1, together with bs: the comparator, strobed as phi1
+    // began, has had a whole slot to decide, and the diode nodes have a whole slot to settle before phi1 ends.
+    // Sharing the edge saves the analog side a burst of switching a cycle.
     logic [3:0] unit_source;
     logic       swapped;
 
     assign swapped     = (state >= 4'd6);
     assign unit_source = swapped ? state - 4'd6 : state;
 
-    always_ff @(negedge clk or posedge asleep)
+    always_ff @(posedge clk or posedge asleep)
         if (asleep) begin
             bs    <= 1'b0;
             dir   <= 6'b000001;
             swap  <= 1'b0;
             order <= 1'b0;
-        end else if (slot == 2'd1) begin
+        end else if (slot == 2'd0) begin
             bs    <= converting & cmp;
             dir   <= converting ? ((6'b000001 << unit_source) ^ {6{swapped}}) : 6'b000001;
             swap  <= converting & swapped;

@@ -2,8 +2,11 @@
 `timescale 1ns / 1ps
 module rt_sequencer_cosim (
     input  logic [12:0] inputs,   // {trim[8:0], cmp, pd, rst_n, clk}
-    output logic [27:0] outputs   // {valid, count[14:0], int_reset, bs, order, swap, dir[5:0], strobe, ph}
+    output logic [37:0] outputs   // {valid, count[14:0], then each line to the level shifters with its complement}
 );
+
+    logic       ph, swap, order, bs, int_reset;
+    logic [5:0] dir;
 
     rt_sequencer sequencer (
         .clk       (inputs[0]),
@@ -11,15 +14,24 @@ module rt_sequencer_cosim (
         .pd        (inputs[2]),
         .cmp       (inputs[3]),
         .trim      (inputs[12:4]),
-        .ph        (outputs[0]),
-        .strobe    (outputs[1]),
-        .dir       (outputs[7:2]),
-        .swap      (outputs[8]),
-        .order     (outputs[9]),
-        .bs        (outputs[10]),
-        .int_reset (outputs[11]),
-        .count     (outputs[26:12]),
-        .valid     (outputs[27])
+        .ph        (ph),
+        .dir       (dir),
+        .swap      (swap),
+        .order     (order),
+        .bs        (bs),
+        .int_reset (int_reset),
+        .count     (outputs[36:22]),
+        .valid     (outputs[37])
     );
+
+    // BOTH POLARITIES
+    // Each level shifter takes a line and its complement, as a flip-flop's Q and QN give them.
+    assign outputs[1:0]   = {~ph, ph};
+    assign outputs[7:2]   = dir;
+    assign outputs[13:8]  = ~dir;
+    assign outputs[15:14] = {~swap, swap};
+    assign outputs[17:16] = {~order, order};
+    assign outputs[19:18] = {~bs, bs};
+    assign outputs[21:20] = {~int_reset, int_reset};
 
 endmodule

@@ -1,9 +1,4 @@
-.subckt rt_levelup_set vddd vdda vss in out out_b
-
-* INPUT INVERTER ON VDDD
-* minimum logic devices
-XMI1 in_b in vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMI2 in_b in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt rt_levelup_set vddd vdda vss in in_b out out_b
 
 * PULL-DOWN PAIR
 * wide because the gates see only vddd
@@ -28,30 +23,22 @@ XMK4 qb q vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.
 
 * POWER-UP BIAS
 * q is coupled to vdda and qb to vss, so a vdda ramp with vddd absent starts the pair in the set state.
-* gate caps of unit size
-XMC1 vdda q vdda vdda sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC2 vss qb vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 6 fF each, as much as the pair's own gates
+XCC1 q vdda cap_cmim w=2u l=2u
+XCC2 qb vss cap_cmim w=2u l=2u
 
-* OUTPUT BUFFERS
-* Each output is buffered from the node of its own polarity, so a falling output follows the pull-down of the pair
-* and a rising one waits for the slower pull-up. Falling edges therefore lead rising ones.
-* small first stage
-XMB1 q_n q vdda vdda sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMB2 q_n q vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMB3 qb_n qb vdda vdda sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMB4 qb_n qb vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* OUTPUT INVERTERS
+* One stage a side, from the node of the other polarity, so a rising output follows the fast pull-down of the
+* pair and a falling one waits for the pull-up. The front end's steering and the chopper order their own edges.
 * drives about 100 fF of switch gates
-XMB5 out q_n vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB6 out q_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB7 out_b qb_n vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB8 out_b qb_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1 out qb vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 out qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB3 out_b q vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB4 out_b q vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 * About 30 um of first-metal route on each internal node. Without these loads the whole conversion at
 * fast_hot stopped with a time step too small at a strobe edge, at an internal node of the pd shifter.
-XCW1 in_b vss cparasitic c=5f
-XCW2 q vss cparasitic c=5f
-XCW3 qb vss cparasitic c=5f
-XCW4 q_n vss cparasitic c=5f
-XCW5 qb_n vss cparasitic c=5f
+XCW1 q vss cparasitic c=5f
+XCW2 qb vss cparasitic c=5f
 .ends rt_levelup_set

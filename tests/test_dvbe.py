@@ -370,9 +370,9 @@ def test_deck_holds_the_drive_of_its_own_command():
 
 def test_drive_edges_follow_the_level_shifters():
     drive = drive_module()
-    # dir0 falls 0.9 ns after the edge in 0.7 ns, bs rises 2.5 + 0.8 ns after it in 1 ns
-    assert drive.pwl(0, [True, False]) == "0.000000u {vdd} 13.750900u {vdd} 13.751600u 0"
-    assert drive.pwl(8, [False, True]) == "0.000000u 0 13.753300u 0 13.754300u {vdd}"
+    # dir0 falls 3.1 ns after the edge in 1 ns, bs rises 0.8 + 0.8 ns after it in 0.7 ns
+    assert drive.pwl(0, [True, False]) == "0.000000u {vdd} 12.503100u {vdd} 12.504100u 0"
+    assert drive.pwl(8, [False, True]) == "0.000000u 0 12.501600u 0 12.502300u {vdd}"
 
 
 def test_drive_of_the_bitstream_order_reads_back_as_its_states(tmp_path):

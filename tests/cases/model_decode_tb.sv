@@ -4,13 +4,13 @@ module model_decode_tb #(
     parameter int FAULT = 0     // 1 two sources on qa, 2 state 6 without the swap, 3 a state that moves in phi2
 );
 
-    logic       ph = 1'b1, strobe = 1'b0, swap = 1'b0, order = 1'b0, bs = 1'b0, int_reset = 1'b0;
+    logic       ph = 1'b1, swap = 1'b0, order = 1'b0, bs = 1'b0, int_reset = 1'b0;
     logic [5:0] dir = 6'b000001;
     logic       cmp;
     string      params_path;
 
     rt_modulator_model modulator (
-        .ph(ph), .strobe(strobe), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
+        .ph(ph), .dir(dir), .swap(swap), .order(order), .bs(bs), .int_reset(int_reset),
         .temperature_index(0), .cmp(cmp)
     );
 
