@@ -52,9 +52,9 @@ datasheet: cosim layout
 	cat build/datasheet/figures.txt
 	$(MAKE) layout-plot
 
-# ONE CONVERSION, OUTSIDE CI: make conversion CORNER=slow_cold
-conversion: cosim
-	signoff sim $(LONG) conversion --corner $(CORNER)
+# ONE CONVERSION AT ONE CORNER: make conversion CORNER=slow_cold
+conversion: cosim layout
+	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
 # READOUT CURVE
 # model/readout_curve.json is generated here from the typical corner's characterisation, and committed.

@@ -6,9 +6,9 @@
 set num_threads=1
 * ngspice drops trtol to 1 for a deck with XSPICE devices; 7 is its own default for analog devices
 set xtrtol=7
-save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(xdut.phi2) v(xdut.phi2d) v(xdut.bs_h) v(xdut.swap_h) v(xdut.order_h) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
+save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(xdut.phi1d) v(xdut.phi2d) v(xdut.bs_h) v(xdut.swap_h) v(xdut.order_h) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
 tran 100n 2460u uic
-let phi2 = v(xdut.phi2)
+let phi1d = v(xdut.phi1d)
 let phi2d = v(xdut.phi2d)
 let bs = v(xdut.bs_h)
 let swap = v(xdut.swap_h)
@@ -21,7 +21,7 @@ let dir4 = v(xdut.dir4_h)
 let dir5 = v(xdut.dir5_h)
 set wr_singlescale
 set wr_vecnames
-wrdata selects.txt phi2 phi2d bs swap order dir0 dir1 dir2 dir3 dir4 dir5
+wrdata selects.txt phi1d phi2d bs swap order dir0 dir1 dir2 dir3 dir4 dir5
 
 * COUNT
 * count settles with the rising edge of valid, so it is read as valid falls
@@ -51,5 +51,6 @@ if valid_fall gt 0
 else
   echo "error: valid never pulsed, so no conversion finished"
 end
+rusage all
 .endc
 .end

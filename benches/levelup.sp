@@ -56,7 +56,7 @@ xds vddd4 vdda4 0 in4 in4b out4 outb4 rt_levelup_set
 xw7 out4 0 cparasitic c=100f
 xw8 outb4 0 cparasitic c=100f
 
-.tran 5n 60u
+.tran 5n 150u
 
 .control
 set num_threads=1
@@ -99,8 +99,8 @@ meas tran i2_hi avg i(vm2) from=4.2u to=4.6u
 * POWER-UP AND SUPPLY-LOSS STATES
 meas tran set_out_v find v(out3) at=10.9u
 meas tran set_outb_v find v(outb3) at=10.9u
-meas tran drop_out_v find v(out4) at=59.9u
-meas tran drop_outb_v find v(outb4) at=59.9u
+meas tran drop_out_v find v(out4) at=149.9u
+meas tran drop_outb_v find v(outb4) at=149.9u
 meas tran drop_flip when v(out4)=$&hvdd rise=1
 
 compose rises values lu_rise_a lu_rise_b lu_brise_a ls_rise_a ls_rise_b ls_brise_a

@@ -10,35 +10,61 @@ from .waveform import MeasurementError, edges, read
 SELECTS = ("bs", "swap", "order", "dir0", "dir1", "dir2", "dir3", "dir4", "dir5")
 
 
-def bs_lead(wave):
-    """Least time from a bs edge to the next rising edge of phi2d, in seconds."""
-    starts = edges(wave.time, wave["phi2d"], rising=True)
-    changes = np.sort(np.concatenate([edges(wave.time, wave["bs"], rising) for rising in (True, False)]))
-    if len(changes) == 0:
-        raise MeasurementError("bs never changes, so its lead over phi2d is not measured")
-    following = np.searchsorted(starts, changes)
-    inside = following < len(starts)
+def windows(wave, opening, closing):
+    """Each window in which a line must hold still: from an edge of one phase to the first edge of another after it.
+    opening and closing are (column, rising) pairs."""
+    opens = edges(wave.time, wave[opening[0]], rising=opening[1])
+    closes = edges(wave.time, wave[closing[0]], rising=closing[1])
+    following = np.searchsorted(closes, opens)
+    inside = following < len(closes)
     if not np.any(inside):
-        raise MeasurementError("no phi2d edge follows any bs edge")
-    return float(np.min(starts[following[inside]] - changes[inside]))
+        raise MeasurementError(f"no {opening[0]} edge is followed by a {closing[0]} edge inside the waveform")
+    return opens[inside], closes[following[inside]]
 
 
-def select_margin(wave):
-    """Least distance from any change of a select line to the end of phi2 (its falling edge), in seconds."""
-    ends = edges(wave.time, wave["phi2"], rising=False)
-    if len(ends) == 0:
-        raise MeasurementError("phi2 never ends inside the waveform")
-    changes = []
-    for name in SELECTS:
+def changes(wave, names):
+    """Times of every edge of the named lines that switch in the run."""
+    found = []
+    for name in names:
         signal = wave[name]
         if np.max(signal) - np.min(signal) >= 0.1:
-            changes += [edges(wave.time, signal, rising) for rising in (True, False)]
-    changes = np.sort(np.concatenate(changes)) if changes else np.array([])
-    if len(changes) == 0:
-        raise MeasurementError("no select line changes, so their distance from the end of phi2 is not measured")
-    place = np.clip(np.searchsorted(ends, changes), 1, len(ends) - 1) if len(ends) > 1 else np.zeros(len(changes), int)
-    nearest = np.minimum(np.abs(changes - ends[place]), np.abs(changes - ends[np.maximum(place - 1, 0)]))
-    return float(np.min(nearest))
+            found += [edges(wave.time, signal, rising) for rising in (True, False)]
+    return np.sort(np.concatenate(found)) if found else np.array([])
+
+
+def least_lead(moves, opens, closes):
+    """Least time from a change to the opening of the next window. A change inside a window, which races the
+    sampling that the window protects, counts as minus its time since the window opened."""
+    leads = []
+    for time in moves:
+        last = np.searchsorted(opens, time, side="right") - 1
+        if last >= 0 and time <= closes[last]:
+            leads.append(-(time - opens[last]))
+        elif last + 1 < len(opens):
+            leads.append(opens[last + 1] - time)
+    if not leads:
+        raise MeasurementError("no change is followed by a window inside the waveform")
+    return float(min(leads))
+
+
+def bs_lead(wave):
+    """Least lead of a bs edge over the rising edge of phi2d, in seconds. bs must hold from then until phi2d falls."""
+    moves = changes(wave, ["bs"])
+    if len(moves) == 0:
+        raise MeasurementError("bs never changes, so its lead over phi2d is not measured")
+    return least_lead(moves, *windows(wave, ("phi2d", True), ("phi2d", False)))
+
+
+def select_lead(wave):
+    """Least lead of a change of any select line over the falling edge of phi1d, in seconds. Each half of
+    integrator 1 samples one diode node as phi1d falls and the other as phi2d falls, so the selects must hold from
+    the first instant to the second."""
+    for name in SELECTS:
+        wave[name]
+    moves = changes(wave, SELECTS)
+    if len(moves) == 0:
+        raise MeasurementError("no select line changes, so their lead over the end of phi1d is not measured")
+    return least_lead(moves, *windows(wave, ("phi1d", False), ("phi2d", False)))
 
 
 def main(argv=None):
@@ -48,7 +74,7 @@ def main(argv=None):
     try:
         wave = read(args.waveform)
         print(f"bs_lead_ns = {bs_lead(wave) * 1e9:.3f}")
-        print(f"select_margin_us = {select_margin(wave) * 1e6:.4f}")
+        print(f"select_lead_us = {select_lead(wave) * 1e6:.4f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
