@@ -10,11 +10,15 @@ vmc vdda vdda_cg 0
 vml vdda vdda_lu 0
 
 * PHASE BIT
-* high in slots 0 and 1, low in slots 2 and 3 of each 10 us cycle
+* High in slots 0 and 1, low in slots 2 and 3 of each 10 us cycle. The sequencer drives both polarities, each
+* through its own inverter.
 vph src 0 pulse(0 {vddd} 1u 1n 1n 4.999u 10u)
+vphb srcb 0 pulse({vddd} 0 1u 1n 1n 4.999u 10u)
 rsrc src a 1k
-xbuf phl a vddd 0 sg13g2_buf_1
-xlu vddd vdda_lu 0 phl ph ph_b rt_levelup
+rsrcb srcb ab 1k
+xinv phl ab vddd 0 sg13g2_inv_1
+xinvb phl_b a vddd 0 sg13g2_inv_1
+xlu vddd vdda_lu 0 phl phl_b ph ph_b rt_levelup
 
 * DEVICE UNDER TEST
 xcg vdda_cg 0 ph ph_b phi1 phi1_b phi1d phi1d_b phi2 phi2_b phi2d phi2d_b rt_clockgen
@@ -112,5 +116,6 @@ print nonoverlap_ns nonoverlap12_ns nonoverlap21_ns delayed_ns delay1_ns delay2_
 print edge_phi1_fall_ns edge_phi1d_fall_ns edge_phi2_rise_ns edge_phi2d_rise_ns
 print edge_phi2_fall_ns edge_phi2d_fall_ns edge_phi1_rise_ns edge_phi1d_rise_ns
 print i_clockgen_ua
+rusage all
 .endc
 .end

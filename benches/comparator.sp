@@ -10,11 +10,15 @@ vma vdda vdda_cmp 0
 vmd vddd vddd_cmp 0
 
 * STROBE
-* high during slot 1, 2.5 us to 5 us of each 10 us cycle
-vst src 0 pulse(0 {vddd} 2.5u 1n 1n 2.499u 10u)
-rst src a 1k
-xbst stl a vddd 0 sg13g2_buf_1
-xlu vddd vdda 0 stl strobe strobe_b rt_levelup
+* The phase bit, high in slots 0 and 1 of each 10 us cycle, so the comparator evaluates through phi1 and resets
+* in phi2. The sequencer drives both polarities, each through its own inverter.
+vph src 0 pulse(0 {vddd} 0 1n 1n 4.999u 10u)
+vphb srcb 0 pulse({vddd} 0 0 1n 1n 4.999u 10u)
+rsrc src a 1k
+rsrcb srcb ab 1k
+xinv phl ab vddd 0 sg13g2_inv_1
+xinvb phl_b a vddd 0 sg13g2_inv_1
+xlu vddd vdda 0 phl phl_b strobe strobe_b rt_levelup
 
 * BIAS
 * the sink that the bias block provides
@@ -37,8 +41,8 @@ xcn inn 0 cparasitic c=300f
 xcmp vdda_cmp vddd_cmp 0 inp inn strobe strobe_b ibias out rt_comparator
 
 * BITSTREAM REGISTER
-* clocked on the falling clk edge in the middle of slot 1, 1.25 us after the strobe
-vck cks 0 pulse(0 {vddd} 3.75u 1n 1n 2.499u 10u)
+* clocked on the rising clk edge that starts slot 1, 2.5 us after the strobe
+vck cks 0 pulse(0 {vddd} 2.5u 1n 1n 1.249u 10u)
 rck cks ck 1k
 xbck ckl ck vddd 0 sg13g2_buf_1
 xreg bs ckl out vddd vddd 0 sg13g2_dfrbpq_1
@@ -47,7 +51,7 @@ xreg bs ckl out vddd vddd 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(stl) v(out) v(bs) v(dp) i(vma) i(vmd)
+save v(vdda) v(vddd) v(phl) v(out) v(bs) v(dp) i(vma) i(vmd)
 run
 let vmid = 0.5 * v(vdda)[0]
 let dd = v(vddd)[0]
@@ -56,21 +60,21 @@ let dlo = 0.1 * dd
 let dmid = 0.5 * dd
 
 * DELAY FROM THE LOGIC STROBE TO SETTLED OUTPUT, LEVEL SHIFTER INCLUDED
-meas tran fall_1 trig v(stl) val=$&dmid td=12u rise=1 targ v(out) val=$&dlo td=12u fall=1
-meas tran rise_2 trig v(stl) val=$&dmid td=22u rise=1 targ v(out) val=$&dhi td=22u rise=1
-meas tran fall_3 trig v(stl) val=$&dmid td=32u rise=1 targ v(out) val=$&dlo td=32u fall=1
-meas tran rise_4 trig v(stl) val=$&dmid td=42u rise=1 targ v(out) val=$&dhi td=42u rise=1
-meas tran fall_6 trig v(stl) val=$&dmid td=62u rise=1 targ v(out) val=$&dlo td=62u fall=1
-meas tran rise_7 trig v(stl) val=$&dmid td=72u rise=1 targ v(out) val=$&dhi td=72u rise=1
-meas tran fall_8 trig v(stl) val=$&dmid td=82u rise=1 targ v(out) val=$&dlo td=82u fall=1
-meas tran rise_9 trig v(stl) val=$&dmid td=92u rise=1 targ v(out) val=$&dhi td=92u rise=1
+meas tran fall_1 trig v(phl) val=$&dmid td=9u rise=1 targ v(out) val=$&dlo td=9u fall=1
+meas tran rise_2 trig v(phl) val=$&dmid td=19u rise=1 targ v(out) val=$&dhi td=19u rise=1
+meas tran fall_3 trig v(phl) val=$&dmid td=29u rise=1 targ v(out) val=$&dlo td=29u fall=1
+meas tran rise_4 trig v(phl) val=$&dmid td=39u rise=1 targ v(out) val=$&dhi td=39u rise=1
+meas tran fall_6 trig v(phl) val=$&dmid td=59u rise=1 targ v(out) val=$&dlo td=59u fall=1
+meas tran rise_7 trig v(phl) val=$&dmid td=69u rise=1 targ v(out) val=$&dhi td=69u rise=1
+meas tran fall_8 trig v(phl) val=$&dmid td=79u rise=1 targ v(out) val=$&dlo td=79u fall=1
+meas tran rise_9 trig v(phl) val=$&dmid td=89u rise=1 targ v(out) val=$&dhi td=89u rise=1
 compose rises values rise_2 rise_4 rise_7 rise_9
 compose falls values fall_1 fall_3 fall_6 fall_8
 let delay_rise_ns = 1e9 * vecmax(rises)
 let delay_fall_ns = 1e9 * vecmax(falls)
 let delay_ns = (delay_rise_ns + delay_fall_ns + abs(delay_rise_ns - delay_fall_ns)) / 2
 
-* DECISIONS 1.25 US AFTER EACH STROBE, AND THE REGISTERED BITS
+* DECISIONS AT EACH REGISTER EDGE, AND THE REGISTERED BITS
 let expect = vector(10)
 compose expect values 1 0 1 0 1 1 0 1 0 1
 let wrong_small = 0
@@ -78,9 +82,9 @@ let wrong_tiny = 0
 let wrong_large = 0
 let k = 0
 while k < 10
-  let t = k * 10u + 3.75u
+  let t = k * 10u + 2.5u
   meas tran vdec find v(out) at=$&t
-  let tq = k * 10u + 4.5u
+  let tq = k * 10u + 3.25u
   meas tran vreg find v(bs) at=$&tq
   let bad = 0
   if expect[k] = 1
@@ -124,11 +128,12 @@ end
 let wrong_decisions = wrong_large + wrong_small + wrong_tiny
 
 * SUPPLY CURRENT OVER ONE CYCLE
-meas tran ia avg i(vma) from=20u to=30u
-meas tran id avg i(vmd) from=20u to=30u
+meas tran ia avg i(vma) from=19u to=29u
+meas tran id avg i(vmd) from=19u to=29u
 let i_cmp_ua = 1e6 * abs(ia)
 let i_cmp_vddd_ua = 1e6 * abs(id)
 
 print delay_ns delay_rise_ns delay_fall_ns resolve_mv wrong_decisions i_cmp_ua i_cmp_vddd_ua
+rusage all
 .endc
 .end
