@@ -7,7 +7,7 @@ module rt_logic_tb #(
     localparam int HALF_PERIOD_NS = 1250;    // 400 kHz
     localparam int STATES = 12;
     localparam int CYCLES = 240;             // modulator cycles of a conversion
-    localparam int WAKE_CYCLES = 2;          // held cycles after a release
+    localparam int WAKE_CYCLES = 1;          // held cycles after a release
     localparam int RESET_CYCLES = 1;         // held cycles between conversions
     localparam int W = 14520;                // sum of the sinc2 weights
     localparam int STATE_WEIGHT = W / STATES;
@@ -18,6 +18,12 @@ module rt_logic_tb #(
     localparam int VALID_PERIOD_EDGES = 4 * (CYCLES + RESET_CYCLES);
     localparam int RELEASE_EDGES = 2 + 1 + 4 * WAKE_CYCLES;
     localparam int TIMEOUT_EDGES = 2 * FIRST_VALID_EDGES;
+    // Release phases after a rising clock edge, and the plan's wake-up to the end of the first integrating cycle:
+    // up to three clocks in the synchroniser, the held cycles, then that cycle.
+    localparam int RELEASE_STEPS = 50;
+    localparam int RELEASE_STEP_NS = 50;
+    localparam int RELEASE_FIRST_NS = 25;
+    localparam int WAKEUP_LIMIT_NS = 2 * HALF_PERIOD_NS * (3 + 4 * WAKE_CYCLES + 4);
 
     // PINS
     // The pins leave their unknown state 1 ns into the run, as the supply comes up, so that the asynchronous
@@ -303,6 +309,15 @@ module rt_logic_tb #(
     always @(negedge rst_n)
         last_count = 0;
 
+    // RISING PH EDGES
+    int  ph_rises = 0;
+    real last_ph_rise = 0.0;
+
+    always @(posedge ph) begin
+        ph_rises++;
+        last_ph_rise = $realtime;
+    end
+
     // STIMULUS HELPERS
     task automatic next_valid(output int value);
         int edges;
@@ -337,10 +352,36 @@ module rt_logic_tb #(
             fail($sformatf("%s counts %0d, not %0d", what, value, wanted));
     endtask
 
+    // Time from a release to the rising ph edge that ends the first cycle with int_reset low, which is the end of
+    // phi2 of the first integrating cycle; -1 when int_reset does not fall or that edge does not come.
+    task automatic time_wakeup(input real released_at, output real wakeup_ns);
+        int edges, rises;
+        edges = 0;
+        wakeup_ns = -1.0;
+        while (int_reset !== 1'b0 && edges < RELEASE_EDGES + 2) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        if (int_reset !== 1'b0)
+            return;
+        // the edge that lowered int_reset raised ph for the integrating cycle, and the next rise ends it
+        rises = ph_rises;
+        while (ph_rises == rises && edges < RELEASE_EDGES + 6) begin
+            @(posedge clk);
+            #1;
+            edges++;
+        end
+        if (ph_rises == rises + 1 && int_reset === 1'b0)
+            wakeup_ns = last_ph_rise - released_at;
+    endtask
+
     // CASES
     string params_path;
     int    value, reference;
     int    cases = 0;
+    int    phase_ns, worst_phase_ns;
+    real   released_at, wakeup_ns, worst_wakeup_ns;
 
     task automatic start_case(input string name);
         case_name = name;
@@ -478,6 +519,35 @@ module rt_logic_tb #(
             expect_count("a conversion that follows another", value, reference);
         end
 
+        // WAKE-UP AT EVERY RELEASE PHASE
+        // pd is released at steps across one clock period after a rising edge. A release just after an edge waits
+        // almost a whole clock more for the synchroniser, so the worst phase is the first step.
+        start_case("release_phase");
+        worst_wakeup_ns = -1.0;
+        worst_phase_ns = -1;
+        for (int step = 0; step < RELEASE_STEPS; step++) begin
+            phase_ns = RELEASE_FIRST_NS + step * RELEASE_STEP_NS;
+            @(posedge clk);
+            #300 pd = 1'b1;
+            repeat (3) @(posedge clk);
+            #(phase_ns) pd = 1'b0;
+            released_at = $realtime;
+            time_wakeup(released_at, wakeup_ns);
+            if (wakeup_ns < 0.0)
+                fail($sformatf("no integrating cycle ended after the release %0d ns after an edge", phase_ns));
+            else if (wakeup_ns > WAKEUP_LIMIT_NS)
+                fail($sformatf("the first integrating cycle ends %0.3f us after a release %0d ns after an edge, %s",
+                               wakeup_ns / 1000.0, phase_ns, $sformatf("past %0.1f us", WAKEUP_LIMIT_NS / 1000.0)));
+            if (wakeup_ns > worst_wakeup_ns) begin
+                worst_wakeup_ns = wakeup_ns;
+                worst_phase_ns = phase_ns;
+            end
+        end
+        next_valid(value);
+        expect_count("the conversion after the release steps", value, reference);
+
+        $display("wakeup_worst_us = %0.3f", worst_wakeup_ns / 1000.0);
+        $display("wakeup_worst_phase_ns = %0d", worst_phase_ns);
         $display("conversions_checked = %0d", conversions_checked);
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

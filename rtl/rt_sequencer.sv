@@ -1,7 +1,7 @@
 // Conversion sequencer of the ruddytherm temperature sensor: phases, element-matching rotation and sinc2 count.
 `timescale 1ns / 1ps
 module rt_sequencer #(
-    parameter int WAKE_CYCLES = 2,       // integrator reset cycles after power-down release
+    parameter int WAKE_CYCLES = 1,       // integrator reset cycles after power-down release
     parameter int RESET_CYCLES = 1,      // integrator reset cycles between conversions
     parameter int CONVERSION_CYCLES = 240,
     parameter int ORDER = 2              // element-matching order: 0 specified, 1 permutation, 2 bitstream-controlled

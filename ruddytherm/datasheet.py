@@ -174,14 +174,14 @@ class Wakeup:
     name: str
     path: Path
     time_us: float          # the bench's figure
-    times_us: np.ndarray    # end of phi1, from the release
+    times_us: np.ndarray    # end of phi2 of each integrating ΔVBE cycle, from the release
     deviations: np.ndarray  # against the state's final value, in percent
     front_end: str
 
 
 def read_wakeup(folder, corner):
-    """ΔVBE of every cycle after the pd release against the final value of its own element-matching state, as the
-    wakeup bench judges it."""
+    """ΔVBE of every integrating ΔVBE cycle after the pd release against the final value of its own element-matching
+    state, as the wakeup bench judges it."""
     folder = Path(folder)
     path = folder / "frontend.txt"
     wave = read(path)
@@ -295,7 +295,8 @@ def figures(corners, wakeups, noise_folder):
             f"model with the {corner.front_end} front end")
     for wakeup in wakeups:
         printed.append(f"{wakeup.name}: ΔVBE within {dvbe.WAKEUP_TOLERANCE * 100:g} % of its state's final value "
-                       f"{wakeup.time_us:.2f} µs after the pd release ({wakeup.path}), "
+                       f"from the integrating cycle whose phi2 ends {wakeup.time_us:.2f} µs after the pd release "
+                       f"({wakeup.path}), "
                        f"whole circuit on transistors with the {wakeup.front_end} front end")
     return printed
 

@@ -144,27 +144,57 @@ def rotation(wave):
 
 
 def wakeup(wave, release_signal="pin", tolerance=WAKEUP_TOLERANCE):
-    """Time in microseconds from the power-down pin falling to the end of phi1 of the first cycle from which every
-    ΔVBE stays within the tolerance of the final value of its own element-matching state, which is the value at that
-    state's last occurrence."""
+    """Time in microseconds from the power-down pin falling to the end of phi2 of the first integrating ΔVBE cycle
+    from which every ΔVBE stays within the tolerance of the final value of its own element-matching state, which is
+    the value at that state's last occurrence."""
     return wakeup_series(wave, release_signal, tolerance)[2]
 
 
+def integrating(wave, cycles):
+    """The cycles in which the integrators run: int_reset low at both sampling instants."""
+    signal = wave["int_reset"]
+    if float(np.ptp(signal)) < 0.1:
+        raise MeasurementError(f"int_reset never switches (it stays near {float(np.mean(signal)):.3g} V)")
+    return ~logic_at(wave.time, signal, cycles.time) & ~logic_at(wave.time, signal, cycles.end)
+
+
+def phi2_ends(wave, cycles):
+    """The fall of phi2d that closes each cycle's phi2: the first after its phi1 ends, and before the next one does.
+    A cycle whose phi2d has not fallen inside the waveform gets NaN."""
+    falls = falling_edges(wave.time, wave["phi2d"])
+    index = np.searchsorted(falls, cycles.time)
+    ends = np.where(index < len(falls), falls[np.minimum(index, len(falls) - 1)], np.nan)
+    if np.any(ends[:-1] > cycles.time[1:]):
+        raise MeasurementError("phi2d does not fall between two ends of phi1")
+    return ends
+
+
 def wakeup_series(wave, release_signal="pin", tolerance=WAKEUP_TOLERANCE):
-    """The wake-up of every ΔVBE cycle after the release: its end of phi1 in microseconds from the release, its
-    deviation from its own state's final value in percent, and the wake-up time in microseconds."""
+    """The wake-up of every integrating ΔVBE cycle after the release: the end of its phi2 (phi2d falling) in
+    microseconds from the release, its deviation from its own state's final value in percent, and the wake-up time
+    in microseconds. Held cycles (int_reset high) and VBE cycles (bs high) are left out."""
+    missing = [name for name in ("int_reset", "bs", "phi2d") if name not in wave.columns]
+    if missing:
+        raise MeasurementError(f"the wake-up needs the columns int_reset, bs and phi2d; the waveform has no "
+                               f"{', '.join(missing)}")
     releases = falling_edges(wave.time, wave[release_signal])
     if len(releases) == 0:
         raise MeasurementError(f"{release_signal} is never released")
     release = releases[-1]
     cycles = cycle_samples(wave)
-    after = (cycles.time > release) & dvbe_cycles(wave, cycles)
-    sequence = states(wave, cycles)[after]
-    times, dvbe = cycles.time[after], cycles.dvbe[after]
+    ends = phi2_ends(wave, cycles)
+    running = (cycles.time > release) & np.isfinite(ends) & integrating(wave, cycles)
+    if not np.any(running):
+        raise MeasurementError("no cycle after the release integrates (int_reset never falls)")
+    counted = running & ~select_levels(wave, ["bs"], cycles.time)[0]
+    kept = Cycles(cycles.time[counted], cycles.end[counted], cycles.dvbe[counted], cycles.swap[counted])
+    sequence = states(wave, kept)
+    ends, dvbe = ends[counted], kept.dvbe
     if len(dvbe) <= ROTATION:
-        raise MeasurementError(f"{len(dvbe)} cycles after the release, no more than the one rotation that gives the final values")
+        raise MeasurementError(f"{len(dvbe)} integrating ΔVBE cycles after the release, no more than the one rotation "
+                               "that gives the final values")
     if len(set(sequence)) != ROTATION:
-        raise MeasurementError(f"the cycles after the release hold {len(set(sequence))} distinct states, not all {ROTATION}")
+        raise MeasurementError(f"the integrating ΔVBE cycles hold {len(set(sequence))} distinct states, not all {ROTATION}")
     last = {state: index for index, state in enumerate(sequence)}
     _check_sign(dvbe[list(last.values())])
     final = dvbe[[last[state] for state in sequence]]
@@ -172,8 +202,9 @@ def wakeup_series(wave, release_signal="pin", tolerance=WAKEUP_TOLERANCE):
     unsettled = np.nonzero(np.abs(deviation) > tolerance)[0]
     first = 0 if len(unsettled) == 0 else int(unsettled[-1]) + 1
     if first >= min(last.values()):
-        raise MeasurementError("ΔVBE has not settled before the last occurrence of every state, so no final value can be trusted")
-    return (times - release) * 1e6, deviation * 100, float(times[first] - release) * 1e6
+        raise MeasurementError("ΔVBE has not settled before the last occurrence of every state, so no final value can "
+                               "be trusted (run too short)")
+    return (ends - release) * 1e6, deviation * 100, float(ends[first] - release) * 1e6
 
 
 def _check_sign(dvbe):

@@ -108,6 +108,17 @@ def figure(output, name, source):
     return int(found[0])
 
 
+def real_figure(output, name, source):
+    """The one number that a testbench printed as 'name = X'; a negative one means that it found no value."""
+    found = re.findall(rf"^{name} = (-?\d+(?:\.\d*)?)$", output, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{source} printed {len(found)} lines '{name} = X', where one is needed")
+    value = float(found[0])
+    if value < 0:
+        raise MeasurementError(f"{source} found no value of {name}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder; $SIGNOFF_DIR when not given")
@@ -123,6 +134,7 @@ def main(argv=None):
         params = folder / "params.txt"
         params.write_text(model.parameters(front_end()))
         failures = unknown = conversions = 0
+        worst_wakeup = worst_phase = -1.0
         for order in ORDERS:
             image = folder / f"rt_logic_tb_{order}.vvp"
             model.compile_testbench((RTL, MODULATOR, LOGIC_BENCH), "rt_logic_tb", order, image)
@@ -132,6 +144,9 @@ def main(argv=None):
                     print(f"{order} order {line}")
             failures += figure(output, "failures", image.name)
             conversions += figure(output, "conversions_checked", image.name)
+            wakeup = real_figure(output, "wakeup_worst_us", image.name)
+            if wakeup > worst_wakeup:
+                worst_wakeup, worst_phase = wakeup, real_figure(output, "wakeup_worst_phase_ns", image.name)
 
             image = folder / f"rt_reset_tb_{order}.vvp"
             model.compile_testbench((RTL, RESET_BENCH), "rt_reset_tb", order, image)
@@ -149,6 +164,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"conversions_checked = {conversions}")
+    print(f"wakeup_worst_us = {worst_wakeup:.3f}")
+    print(f"wakeup_worst_phase_ns = {worst_phase:.0f}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     return 0

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ruddytherm import datasheet, dvbe
-from test_dvbe import CYCLE, pair, phases, write
+from test_dvbe import CYCLE, DELAY, wake_columns, wake_grid, write
 from test_temperature import characterisation as sensor
 
 HEADER = "temp_c density error_c (bitstream order)"
@@ -36,14 +36,14 @@ def model_corner(folder, corner, samples):
     (folder / corner / "model" / "characterisation.json").write_text(json.dumps(characterisation))
 
 
-def settling_wave(path, cycles=60, release=5e-6, tau=12e-6):
-    """ΔVBE 5% high at the release, settling with tau, in states k = cycle mod 12 that stand 0.2% apart."""
-    time, phi1, phi2 = phases(cycles, points=80)
+def settling_wave(path, cycles=60, release=5e-6, tau=12e-6, held=3):
+    """ΔVBE 5% high at the release, settling with tau, in states k = cycle mod 12 that stand 0.2% apart, with the
+    integrators held in reset until cycle held."""
+    time = wake_grid(cycles, release, points=80)
     cycle = np.arange(cycles)
     values = 42e-3 * (1 + 0.002 * (cycle % 12)) * (1 + 0.05 * np.exp(-(cycle * CYCLE + CYCLE / 2 - release) / tau))
-    pin = np.where(time < release, 1.2, 0.0)
     path.parent.mkdir(parents=True, exist_ok=True)
-    write(path, time, {**pair(time, values), "phi1": phi1, "phi2": phi2, "pin": pin})
+    write(path, time, wake_columns(time, values, release, held=held))
     (path.parent / "cells.spice").write_text(CELLS)
     return values
 
@@ -121,16 +121,17 @@ def test_wakeup_series_against_each_state_final_value(tmp_path):
     values = settling_wave(tmp_path / "frontend.txt")
     wakeup = datasheet.read_wakeup(tmp_path, "tt")
     assert wakeup.time_us == pytest.approx(dvbe.wakeup(dvbe.read(tmp_path / "frontend.txt")))
-    # the first cycle after the release is cycle 1, whose state last occurs in cycle 49
-    assert wakeup.times_us[0] == pytest.approx(10.0, abs=0.01)
-    assert wakeup.deviations[0] == pytest.approx((values[1] / values[49] - 1) * 100)
+    # the first integrating cycle is cycle 3, whose state last occurs in cycle 51
+    assert wakeup.times_us[0] == pytest.approx((4 * CYCLE + DELAY - 5e-6) * 1e6, abs=1e-3)
+    assert wakeup.deviations[0] == pytest.approx((values[3] / values[51] - 1) * 100)
     assert np.all(wakeup.deviations[-12:] == 0)
 
 
 def test_wakeup_without_release_fails(tmp_path):
-    time, phi1, phi2 = phases(20)
-    write(tmp_path / "frontend.txt", time, {**pair(time, np.full(20, 42e-3)), "phi1": phi1, "phi2": phi2,
-                                            "pin": np.zeros(time.shape)})
+    time = wake_grid(20, 5e-6)
+    columns = wake_columns(time, np.full(20, 42e-3), 5e-6)
+    columns["pin"] = np.zeros(time.shape)
+    write(tmp_path / "frontend.txt", time, columns)
     with pytest.raises(datasheet.MeasurementError, match="frontend.txt: the signal never switches"):
         datasheet.read_wakeup(tmp_path, "tt")
 

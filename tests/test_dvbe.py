@@ -258,43 +258,121 @@ def test_two_sources_on_the_unit_side_fail(tmp_path):
 
 
 # WAKE-UP
+# The waveforms carry the columns that benches/wakeup.sp writes: the phases, phi2d, the pd pin, int_reset and bs
+# beside the diode nodes and select lines.
+
+DELAY = 40e-9                      # phi2d falls this long after phi2
+
+
+def wake_grid(cycles, release, points=40, edge=2e-9):
+    """Time points of a wake-up: a coarse grid, and points either side of every clock edge and of the release. The
+    run ends 1 us into the cycle after the last, so that the last phi2d falls inside it."""
+    end = cycles * CYCLE + 1e-6
+    coarse = np.linspace(0, cycles * CYCLE, cycles * points + 1)
+    edges = np.concatenate([np.arange(2 * cycles + 1) * CYCLE / 2, np.arange(cycles + 1) * CYCLE + DELAY, [release]])
+    time = np.unique(np.concatenate([coarse, edges + edge / 2, edges - edge / 2, [end]]))
+    return time[(time >= 0) & (time <= end)]
+
+
+def clocks(time, edge=2e-9):
+    """phi1 high in the first half of each cycle, phi2 in the second, and phi2d, phi2 delayed by DELAY."""
+    def phi1_at(when):
+        phase = np.mod(np.round(when * 1e12), round(CYCLE * 1e12)) * 1e-12
+        level = HIGH * np.clip(np.minimum(phase, CYCLE / 2 - phase) / edge + 0.5, 0, 1)
+        level[phase < edge] = HIGH
+        return level
+
+    phi1 = phi1_at(time)
+    return phi1, HIGH - phi1, HIGH - phi1_at(time - DELAY)
+
+
+def wake_columns(time, values, release, sequence=None, held=None, bits=None):
+    """Diode nodes, selects, phases, pin, int_reset and bs (per cycle, low when bits is not given) of a wake-up.
+    int_reset is high until the release and until cycle held begins, by default the first cycle whose phi1 ends
+    after the release."""
+    phi1, phi2, phi2d = clocks(time)
+    columns = {**pair(time, values, sequence), "phi1": phi1, "phi2": phi2, "phi2d": phi2d}
+    columns["pin"] = np.where(time < release, 1.2, 0.0)
+    if held is None:
+        held = math.ceil((release - CYCLE / 2) / CYCLE + 1e-9)
+    columns["int_reset"] = np.where(time < max(held * CYCLE, release), HIGH, 0.0)
+    columns["bs"] = HIGH * per_cycle(time, bits if bits is not None else [0] * len(values))
+    return columns
+
+
+def wake_wave(path, values, release, sequence=None, held=None, bits=None):
+    time = wake_grid(len(values), release)
+    return dvbe.read(write(path, time, wake_columns(time, values, release, sequence, held, bits)))
+
+
+def phi2_end(cycle, release):
+    """End of phi2 of a cycle, from the release, in microseconds."""
+    return ((cycle + 1) * CYCLE + DELAY - release) * 1e6
+
 
 def test_wakeup_time_of_a_known_settling(tmp_path):
     cycles, release, tau = 60, 5e-6, 12e-6
-    time, phi1, phi2 = phases(cycles, points=80)
     sample_times = np.arange(cycles) * CYCLE + CYCLE / 2
     values = 42e-3 * (1 + 0.05 * np.exp(-(sample_times - release) / tau))
-    pin = np.where(time < release, 1.2, 0.0)
-    wave = dvbe.read(write(tmp_path / "w.txt", time, {**pair(time, values), "phi1": phi1, "phi2": phi2, "pin": pin}))
     expected_cycle = math.ceil(release / CYCLE + tau * math.log(0.05 / 1e-3) / CYCLE - 0.5)
     # each later sample is compared with the last one of its state, which still holds a trace of the settling
-    measured = dvbe.wakeup(wave)
-    assert measured == pytest.approx((expected_cycle * CYCLE + CYCLE / 2 - release) * 1e6, abs=CYCLE * 1e6 + 1e-3)
-    assert 40 < measured < 60
+    measured = dvbe.wakeup(wake_wave(tmp_path / "w.txt", values, release))
+    assert measured == pytest.approx(phi2_end(expected_cycle, release), abs=CYCLE * 1e6 + 1e-3)
+    assert 45 < measured < 65
 
 
-def rotating(cycles, release, sequence=None):
-    time, phi1, phi2 = phases(cycles)
-    pin = np.where(time < release, 1.2, 0.0)
-    return {**pair(time, np.full(cycles, 42e-3), sequence), "phi1": phi1, "phi2": phi2, "pin": pin}, time
+def test_wakeup_skips_held_cycles_and_reads_the_end_of_phi2(tmp_path):
+    # two held cycles after the release already at their final ΔVBE, then a first integrating cycle 0.5% high
+    release, held = 3e-6, 2
+    values = np.full(40, 42e-3)
+    values[held] *= 1.005
+    times, deviations, measured = dvbe.wakeup_series(wake_wave(tmp_path / "w.txt", values, release, held=held))
+    assert measured == pytest.approx(phi2_end(held + 1, release), abs=1e-3)
+    assert times[0] == pytest.approx(phi2_end(held, release), abs=1e-3)
+    assert len(times) == len(values) - held and deviations[0] == pytest.approx(0.5)
+
+    # with the first integrating cycle settled as well, it is the answer, not a held cycle before it
+    values[held] = 42e-3
+    assert dvbe.wakeup(wake_wave(tmp_path / "w.txt", values, release, held=held)) == pytest.approx(
+        phi2_end(held, release), abs=1e-3)
 
 
 def test_wakeup_with_one_rotation_after_settling(tmp_path):
-    columns, time = rotating(15, 5e-6)
-    wave = dvbe.read(write(tmp_path / "w.txt", time, columns))
-    assert dvbe.wakeup(wave) == pytest.approx(10.0, abs=0.01)
+    wave = wake_wave(tmp_path / "w.txt", np.full(15, 42e-3), 5e-6)
+    assert dvbe.wakeup(wave) == pytest.approx(phi2_end(1, 5e-6), abs=1e-3)
 
 
 def test_wakeup_needs_more_than_one_rotation(tmp_path):
-    columns, time = rotating(12, 1e-6)
-    wave = dvbe.read(write(tmp_path / "w.txt", time, columns))
     with pytest.raises(dvbe.MeasurementError, match="no more than the one rotation"):
-        dvbe.wakeup(wave)
+        dvbe.wakeup(wake_wave(tmp_path / "w.txt", np.full(12, 42e-3), 1e-6))
+    # held cycles do not make up the count
+    with pytest.raises(dvbe.MeasurementError, match="no more than the one rotation"):
+        dvbe.wakeup(wake_wave(tmp_path / "w.txt", np.full(16, 42e-3), 1e-6, held=4))
+
+
+def test_wakeup_without_an_integrating_cycle_fails(tmp_path):
+    with pytest.raises(dvbe.MeasurementError, match="int_reset never"):
+        dvbe.wakeup(wake_wave(tmp_path / "w.txt", np.full(30, 42e-3), 5e-6, held=30))
+    # int_reset falls before the release and rises again
+    time = wake_grid(30, 25e-6)
+    columns = wake_columns(time, np.full(30, 42e-3), 25e-6)
+    columns["int_reset"] = np.where(time > 20e-6, HIGH, 0.0)
+    with pytest.raises(dvbe.MeasurementError, match="no cycle after the release integrates"):
+        dvbe.wakeup(dvbe.read(write(tmp_path / "w.txt", time, columns)))
+
+
+@pytest.mark.parametrize("name", ["int_reset", "bs", "phi2d"])
+def test_wakeup_needs_its_columns(tmp_path, name):
+    time = wake_grid(30, 5e-6)
+    columns = wake_columns(time, np.full(30, 42e-3), 5e-6)
+    del columns[name]
+    with pytest.raises(dvbe.MeasurementError, match=f"has no {name}"):
+        dvbe.wakeup(dvbe.read(write(tmp_path / "w.txt", time, columns)))
 
 
 def test_wakeup_needs_direction_lines(tmp_path):
-    time, phi1, phi2 = phases(30)
-    columns = {**pair(time, np.full(30, 42e-3)), "phi1": phi1, "phi2": phi2, "pin": np.where(time < 5e-6, 1.2, 0.0)}
+    time = wake_grid(30, 5e-6)
+    columns = wake_columns(time, np.full(30, 42e-3), 5e-6)
     for index in range(6):
         del columns[f"dir{index}"]
     with pytest.raises(dvbe.MeasurementError, match="no column dir0"):
@@ -305,12 +383,11 @@ def test_wakeup_in_a_permutation_order_ending_mid_rotation(tmp_path):
     # the last twelve cycles are not a rotation, but every state occurs again after the settled cycle
     sequence = [5] + PERMUTED + PERMUTED_NEXT + PERMUTED_NEXT[:5]
     release, tau = 5e-6, 4e-6
-    time, phi1, phi2 = phases(len(sequence))
     sample_times = np.arange(len(sequence)) * CYCLE + CYCLE / 2
     values = 42e-3 * (1 + 0.05 * np.exp(-(sample_times - release) / tau))
-    columns = {**pair(time, values, sequence), "phi1": phi1, "phi2": phi2, "pin": np.where(time < release, 1.2, 0.0)}
     # 0.05 exp(-t / 4 us) falls to 0.1% by 15.6 us, so the cycle whose phi1 ends at 25 us is the first settled one
-    assert dvbe.wakeup(dvbe.read(write(tmp_path / "w.txt", time, columns))) == pytest.approx(20.0 - 0.005, abs=1e-3)
+    assert dvbe.wakeup(wake_wave(tmp_path / "w.txt", values, release, sequence)) == pytest.approx(phi2_end(2, release),
+                                                                                                 abs=1e-3)
 
 
 def test_wakeup_fails_when_a_state_does_not_occur_after_the_settled_cycle(tmp_path):
@@ -319,10 +396,8 @@ def test_wakeup_fails_when_a_state_does_not_occur_after_the_settled_cycle(tmp_pa
     # state 11 of the first rotation, which occurs again at the end, leaves state 1 (cycle 3) with no later occurrence,
     # although a whole rotation of cycles still follows
     values[2] *= 1.01
-    columns, time = rotating(len(sequence), 1e-6, sequence)
-    columns |= pair(time, values, sequence)
     with pytest.raises(dvbe.MeasurementError, match="last occurrence of every state"):
-        dvbe.wakeup(dvbe.read(write(tmp_path / "w.txt", time, columns)))
+        dvbe.wakeup(wake_wave(tmp_path / "w.txt", values, 1e-6, sequence))
 
 
 def test_wakeup_in_the_bitstream_order_judges_dvbe_cycles_only(tmp_path):
@@ -332,11 +407,9 @@ def test_wakeup_in_the_bitstream_order_judges_dvbe_cycles_only(tmp_path):
     # ΔVBE cycles 1% off up to cycle 9, VBE cycles scattered by 1% throughout
     values = [42e-3 * (1 + 0.01 * rng.standard_normal()) if bit else 42e-3 * (1.01 if cycle <= 9 else 1.0)
               for cycle, bit in enumerate(bits)]
-    columns, time = rotating(len(bits), 5e-6, sequence)
-    columns |= pair(time, values, sequence)
-    columns["bs"] = HIGH * per_cycle(time, bits)
-    # cycle 10 is the first ΔVBE cycle after cycle 9; its phi1 ends at 105 us, 100 us after the release
-    assert dvbe.wakeup(dvbe.read(write(tmp_path / "w.txt", time, columns))) == pytest.approx(100.0 - 0.005, abs=2e-3)
+    # cycle 10 is the first ΔVBE cycle after cycle 9
+    assert dvbe.wakeup(wake_wave(tmp_path / "w.txt", values, 5e-6, sequence, bits=bits)) == pytest.approx(
+        phi2_end(10, 5e-6), abs=1e-3)
 
 
 # ROTATION BENCH DRIVE

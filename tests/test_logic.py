@@ -39,6 +39,14 @@ def test_figure_fails_on_a_missing_twice_printed_or_garbled_line(output):
         logic.figure(output, "failures", "bench")
 
 
+def test_real_figure_reads_a_time_and_fails_on_a_missing_value():
+    assert logic.real_figure("wakeup_worst_us = 37.475\n", "wakeup_worst_us", "bench") == pytest.approx(37.475)
+    assert logic.real_figure("wakeup_worst_phase_ns = 25\n", "wakeup_worst_phase_ns", "bench") == 25
+    for output in ("", "wakeup_worst_us = -1.000\n", "wakeup_worst_us = nan\n"):
+        with pytest.raises(MeasurementError):
+            logic.real_figure(output, "wakeup_worst_us", "bench")
+
+
 def test_a_bench_that_does_not_compile_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module rt_logic_tb #(parameter int ORDER = 0); initial begin $display(\"x\") end\n")
