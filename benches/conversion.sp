@@ -7,7 +7,7 @@ set num_threads=1
 * ngspice drops trtol to 1 for a deck with XSPICE devices; 7 is its own default for analog devices
 set xtrtol=7
 save v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(xdut.phi1d) v(xdut.phi2d) v(xdut.bs_h) v(xdut.swap_h) v(xdut.order_h) v(xdut.dir0_h) v(xdut.dir1_h) v(xdut.dir2_h) v(xdut.dir3_h) v(xdut.dir4_h) v(xdut.dir5_h)
-tran 100n 2460u uic
+tran 1u 2460u uic
 let phi1d = v(xdut.phi1d)
 let phi2d = v(xdut.phi2d)
 let bs = v(xdut.bs_h)

@@ -7,7 +7,7 @@ set num_threads=1
 * ngspice drops trtol to 1 for a deck with XSPICE devices; 7 is its own default for analog devices
 set xtrtol=7
 save i(vdda)
-tran 100n 155u uic
+tran 1u 155u uic
 
 * SUPPLY CURRENT
 * A measure that finds nothing keeps its old value, which is set to give a negative current.

@@ -23,8 +23,8 @@ XQA1 qa qa 0 0 npn13G2
 XQA2 qa qa 0 0 npn13G2
 XQB1 qb qb 0 0 npn13G2
 XQB2 qb qb 0 0 npn13G2
-Iqa vdda qa PWL(0 1u 73.75u 1u 73.76u 5u)
-Iqb vdda qb PWL(0 5u 73.75u 5u 73.76u 1u)
+Iqa vdda qa PWL(0 1u 72.5u 1u 72.51u 5u)
+Iqb vdda qb PWL(0 5u 72.5u 5u 72.51u 1u)
 Cfea qa 0 50f
 Cfeb qb 0 50f
 
@@ -51,13 +51,13 @@ Rp2db np2db phi2d_b 500
 
 * CONTROLS
 * Three reset cycles, then eight cycles: bs alternates every cycle, order every two
-* and swap every four, all changing 3.75 us into the cycle.
-Vbs nbs 0 PULSE(0 {vdd} 43.75u 1n 1n 9.999u 20u)
-Vbsb nbsb 0 PULSE({vdd} 0 43.75u 1n 1n 9.999u 20u)
-Vord nord 0 PULSE(0 {vdd} 53.75u 1n 1n 19.999u 40u)
-Vordb nordb 0 PULSE({vdd} 0 53.75u 1n 1n 19.999u 40u)
-Vswp nswp 0 PULSE(0 {vdd} 73.75u 1n 1n 39.999u 80u)
-Vswpb nswpb 0 PULSE({vdd} 0 73.75u 1n 1n 39.999u 80u)
+* and swap every four, all changing 2.5 us into the cycle.
+Vbs nbs 0 PULSE(0 {vdd} 42.5u 1n 1n 9.999u 20u)
+Vbsb nbsb 0 PULSE({vdd} 0 42.5u 1n 1n 9.999u 20u)
+Vord nord 0 PULSE(0 {vdd} 52.5u 1n 1n 19.999u 40u)
+Vordb nordb 0 PULSE({vdd} 0 52.5u 1n 1n 19.999u 40u)
+Vswp nswp 0 PULSE(0 {vdd} 72.5u 1n 1n 39.999u 80u)
+Vswpb nswpb 0 PULSE({vdd} 0 72.5u 1n 1n 39.999u 80u)
 Vrst nrst 0 PWL(0 {vdd} 30u {vdd} 30.005u 0)
 Vrstb nrstb 0 PWL(0 0 30u 0 30.005u {vdd})
 Rbs nbs bs 1k
@@ -184,6 +184,7 @@ echo "packet_ratio_error_pct = $&ratio_error"
 echo "settle_error_pct = $&settle_worst"
 echo "ota1_current_ua = $&i1"
 echo "ota2_current_ua = $&i2"
+rusage all
 .endc
 
 .end

@@ -12,7 +12,7 @@ save v(xdut.qa) v(xdut.qb) v(xdut.swap_h) v(xdut.phi1) v(xdut.phi2) v(xdut.phi2d
 + v(xdut.vcm) v(xdut.vbp) v(xdut.vbpc) v(xdut.xfe.xs0_nd)
 * The run holds about two rotations of ΔVBE cycles after the first integrating one at fast_hot, where
 * ΔVBE cycles are fewest, so that every state comes round again after any cycle the measurement may return.
-tran 100n 570u uic
+tran 1u 570u uic
 let qa = v(xdut.qa)
 let qb = v(xdut.qb)
 let swap = v(xdut.swap_h)

@@ -30,11 +30,11 @@ XCC2 qb vss cap_cmim w=2u l=2u
 * OUTPUT INVERTERS
 * One stage a side, from the node of the other polarity, so a rising output follows the fast pull-down of the
 * pair and a falling one waits for the pull-up. The front end's steering and the chopper order their own edges.
-* half the old driver, because q and qb carry it and the keeper must still flip them; edges of a few ns suit 400 kHz
-XMB1 out qb vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB2 out qb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMB3 out_b q vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMB4 out_b q vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* drives about 100 fF of switch gates
+XMB1 out qb vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 out qb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB3 out_b q vdda vdda sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB4 out_b q vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 * About 30 um of first-metal route on each internal node. Without these loads the whole conversion at

@@ -35,28 +35,41 @@ XCFN7 oinn y2n cap_cmim w=5.72u l=5.72u
 XCFN8 oinn y2n cap_cmim w=5.72u l=5.72u
 
 * SWITCH CONTROL LOGIC
-* minimum-length hv gates, PMOS twice the NMOS width for even edges; each drives only a few switch gates
-* p = phi1d + phi2d.bs, q = phi2d.bs_b
-XML1N1 s_b phi2d l1_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML1N2 l1_m bs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML1P1 s_b phi2d vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML1P2 s_b bs vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2N1 q_b phi2d l2_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML2N2 l2_m bs_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML2P1 q_b phi2d vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML2P2 q_b bs_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML3N1 p phi1d_b l3_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML3N2 l3_m s_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML3P1 p phi1d_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML3P2 p s_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML4N1 r phi1d_b l4_m vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML4N2 l4_m q_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML4P1 r phi1d_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML4P2 r q_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML5N s s_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML5P s s_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML6N q q_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XML6P q q_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* One gate from the phase pair to each feedback switch, the phase on its inverted port
+* p = phi1d + phi2d.bs, r = phi1d + phi2d.bs_b, s = phi2d.bs, q = phi2d.bs_b
+* unit gates, PMOS twice the NMOS width, each drives two small switch gates and 5 fF
+XML1N1 p phi1d_b lp_n vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML1N2 lp_n phi2d_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML1N3 lp_n bs_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML1P1 p phi1d_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML1P2 lp_p bs_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML1P3 p phi2d_b lp_p vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2N1 r phi1d_b lr_n vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML2N2 lr_n phi2d_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML2N3 lr_n bs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML2P1 r phi1d_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2P2 lr_p bs vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML2P3 r phi2d_b lr_p vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML3N1 s phi2d_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML3N2 s bs_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML3P1 ls_p bs_b vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML3P2 s phi2d_b ls_p vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4N1 q phi2d_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML4N2 q bs vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XML4P1 lq_p bs vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4P2 q phi2d_b lq_p vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* logic wire loads
+XCWL1 p vss cparasitic c=5f
+XCWL2 lp_n vss cparasitic c=5f
+XCWL3 lp_p vss cparasitic c=5f
+XCWL4 r vss cparasitic c=5f
+XCWL5 lr_n vss cparasitic c=5f
+XCWL6 lr_p vss cparasitic c=5f
+XCWL7 s vss cparasitic c=5f
+XCWL8 ls_p vss cparasitic c=5f
+XCWL9 q vss cparasitic c=5f
+XCWL10 lq_p vss cparasitic c=5f
 
 * SAMPLING SWITCHES
 * bottom plates, y1 swings near vcm
