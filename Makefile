@@ -1,5 +1,4 @@
 CONFIG   := signoff/ruddytherm.toml
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LONG     := benches/long.toml
 CORNER   ?= tt
 JOBS     ?= 3
@@ -75,9 +74,17 @@ sim: cosim layout
 signoff: cosim layout
 	signoff run $(CONFIG)
 
+# The three configurations run side by side. The conversions set the critical path, so the main configuration
+# takes six cores (three for the conversions) and the drawn front end and the crossings one each.
 check: cosim layout test
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/check
+	signoff run signoff/frontend.toml -j 1 > build/check/frontend.log 2>&1 & frontend=$$!; \
+	signoff run signoff/crossings.toml -j 1 > build/check/crossings.log 2>&1 & crossings=$$!; \
+	status=0; signoff run $(CONFIG) -j 6 || status=1; \
+	wait $$frontend || status=1; cat build/check/frontend.log; \
+	wait $$crossings || status=1; cat build/check/crossings.log; \
+	exit $$status
 
 clean:
 	rm -rf build

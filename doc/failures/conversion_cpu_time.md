@@ -1,9 +1,10 @@
 # Whole-circuit conversion over its CPU budget
 
 The first cut of the conversion deck cut to 150 us took 1290 CPU-s at tt, which extrapolated to
-about 350 CPU-min for a 240-cycle conversion against a ceiling of 35 CPU-min a corner. After the
-cuts below, a whole conversion took 117 to 120 CPU-min with the three corners side by side. That is longer than CI can hold, so the conversion runs outside CI (`make
-conversion`), and its rows stay in `signoff/pending`.
+about 350 CPU-min for a 240-cycle conversion against a ceiling of 35 CPU-min a corner. Three
+rounds of simulator settings brought a whole conversion to 117 to 120 CPU-min with the three corners
+side by side, which CI could not hold. The lean drive chain at the end of this note halved the cost
+of a converting cycle, and the conversion now runs in the sign-off at every corner.
 
 ## Where the time goes
 
@@ -107,23 +108,55 @@ A Newton iteration cost 5.2 ms there, against 3.9 ms on the 95 us cut beside two
 simulations. `make conversion` at tt, alone on the machine, had not finished after 108 CPU-min,
 so a quiet machine saves less than that ratio suggests.
 
+## Lean drive chain
+
+Tolerances were not the lever, so the drive chain was redrawn for fewer logic stages in sequence
+after each clock edge, fewer bursts a cycle and fewer MOS, every block still transistors:
+
+- The level shifter has three stages: the pull-down pair, driven in both polarities by the
+  sequencer's inverters, the cross-coupled loads, and one output inverter a side (12 MOS, 18 before).
+- The comparator is strobed by the phase bit as phi1 begins, so its level shifter and its burst are
+  gone. bs and every select move on the rising edge that starts slot 1, which carried the strobe.
+- The clock generator drives each phase off directly from the phase bit and on from a ready gate
+  that waits for the far side's delayed phase (34 MOS and three stages, 52 MOS and 18 stages before).
+- The switch decoders of both integrators are single complex gates, with bs compared with order
+  ahead of the phase gates (88 MOS, 104 before).
+- The step cap is 1 us.
+
+Each row below is the conversion deck cut to 95 us (power-up, release at 5 us, wake-up and six or
+more converting cycles) and to 35 us at tt, schematic with the extracted front end, one thread, gear,
+reltol 1e-4, xtrtol 7, run on this machine beside other simulations, with the changes of the rows
+above it. A converting cycle is the difference of the two cuts over the six cycles between them.
+MOS counts the PSP103 instances of the IP and the bench's sequencer drivers.
+
+| change | accepted / rejected points, 95 us | iterations, 95 us | MOS | iterations × MOS, 95 us | a converting cycle: accepted / rejected / iterations | iterations × MOS a cycle | CPU-s, 95 us |
+|---|---|---|---|---|---|---|---|
+| landed chain | 11,212 / 3,760 | 52,283 | 733 | 38.3 M (1.00) | 1,175 / 429 / 5,673 | 4.16 M (1.00) | 220 |
+| three-stage level shifters, strobe on ph, selects and bs on the slot-1 edge | 9,640 / 3,072 | 44,024 | 637 | 28.0 M (0.73) | 993 / 350 / 4,723 | 3.01 M (0.72) | 162 |
+| new clock generator | 8,333 / 2,347 | 36,967 | 619 | 22.9 M (0.60) | 855 / 272 / 3,973 | 2.46 M (0.59) | 137 |
+| complex-gate decoders, one held cycle after a release | 8,127 / 2,252 | 34,619 | 603 | 20.9 M (0.55) | 799 / 250 / 3,542 | 2.14 M (0.51) | 142 |
+| 1 us step cap | 7,620 / 2,252 | 33,546 | 603 | 20.2 M (0.53) | 744 / 250 / 3,428 | 2.07 M (0.50) | 189 |
+
+The row of the new clock generator was run with the level shifters' output inverters at half size
+(`level_shifter_output_stop.md`), and the rows above the last two with two held cycles after the
+release, which moves the start of the conversion but not the cost of a converting cycle.
+
+Where the points of a converting cycle sit, from the time points of the 95 us cut with the 100 ns
+cap:
+
+| burst | landed chain | lean chain |
+|---|---|---|
+| ph rising (phi2 to phi1, and now the comparator) | 335 | 232 |
+| strobe rising | 141 | merged into ph rising |
+| selects (bs with them now) | 158 | 133 |
+| ph falling | 353 | 223 |
+| the rest: step cap, clock edges that change nothing, tails of the bursts | 188 | 211 |
+
+The bursts at the phase edges are still the largest part. In the clock generator's own bench the
+level shifter is now about 85 of the roughly 205 points of an edge. The clock edges that change
+nothing on the analog side cost about 12 points each, because each corner of the bench clock's
+pulse is a breakpoint.
+
 ## Status
 
-A conversion costs 117 to 120 CPU-min a corner with the corners side by side, and more than
-108 CPU-min alone, three to three and a half times the ceiling of 35. That is more than CI can
-hold, so the conversion is no longer part of the sign-off. `make conversion CORNER=...` runs it
-through `benches/long.toml`, and its rows stay in `signoff/pending` with the figures above.
-
-Three rounds of cuts are recorded above.
-
-- Settings: breakpoints on the ramps, the step cap and the truncation tolerance took the
-  extrapolated 350 CPU-min to about 120.
-- Looser tolerances, with estimated wire loads on the fast nodes and with breakpoints every
-  10 ns through the wake-up: every one stopped at a clock edge.
-- Cheaper points: the step cap, the integration order and the truncation options moved the
-  points by 5% at most.
-
-What remains would need a cheaper MOS model evaluation, fewer transistors switching at each edge,
-or a simulator that restarts OSDI devices from the last accepted solution, so that the tolerances
-could open. ngspice can also evaluate OSDI devices on several threads, which would cut the wall
-time and not the CPU time. Our runs use one thread each, and that was not tried.
+STATUS_PLACEHOLDER

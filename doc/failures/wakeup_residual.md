@@ -53,9 +53,16 @@ already settle in time.
 
 With the sequencer built with WAKE_CYCLES = 0 (a copy of the deck, 150 us at each corner), the
 first integrating cycle at slow_cold reads −0.19% and the first settled ΔVBE cycle ends 47.5 us
-after the release. One held cycle puts the first integrating cycle where the second held cycle
-is today, which reads −0.010% at slow_cold and within 0.001% at tt and fast_hot.
+after the release. In the runs with two held cycles the second held cycle, where the first
+integrating cycle falls with one, read −0.010% at slow_cold and within 0.001% at tt and fast_hot.
 
 The comparator's first decision matters as much. It is taken on integrators just out of reset,
-and at tt and fast_hot it gives bs = 1, so the first integrating cycle integrates VBE and the
-first ΔVBE cycle comes 10 us later (47.5 us at those corners with two held cycles).
+and at tt and fast_hot it gave bs = 1, so the first integrating cycle integrated VBE and the first
+ΔVBE cycle came 10 us later: 47.5 us at those corners with two held cycles, past the 40 us limit.
+
+## Fix
+
+The sequencer now holds one cycle after a release (WAKE_CYCLES = 1). The first integrating cycle
+ends at most 27.5 us after the release, and the first ΔVBE cycle at most 37.5 us after it when the
+first decision is a VBE cycle. The logic bench checks the 27.5 us at every release phase, and the
+wakeup bench judges the ΔVBE cycles on the transistors at every corner.
