@@ -159,4 +159,9 @@ pulse is a breakpoint.
 
 ## Status
 
-STATUS_PLACEHOLDER
+A converting cycle of the lean chain costs half the iterations × MOS of the landed one, and the
+95 us cut 0.53 of it, against the design aim of half on the cut; the start-up and the wake-up keep
+the cut above half. The conversion runs in the sign-off at every corner, the three corners side by
+side with the rest of the configuration, and `make conversion CORNER=...` runs one corner by hand.
+The conversion's CPU time at each corner and CI's wall time are in README. The row
+conversion_cpu_time stays in `signoff/pending` until the cut meets half.
