@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
 finding, its fix, and the test or run that now covers it. A second reading of the plan added the cases S1 to S3, and
 the review of the first landing with the revised plan added L1 to L12. Repairs made while closing the corners and
 drawing the front end are C1 to C4. The review of the corners, the drawn front end and the conversion's cost added
-M1 to M7, and its reading of the revised plan P1 to P5.
+M1 to M7, and its reading of the revised plan P1 to P5. The review after the model and the logic landed added V1 to
+V5 and its reading of the work drafted from them W1 to W5. The rows of V1, V4, W2 and W4 below are repaired, V2,
+V3, V5, W1, W3 and W5 belong to later work on the trim and the element-matching order and are not in this table
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +29,15 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - Selects changed on the edge that ends φ2, when the packet is frozen, so a swap skew of a nanosecond moved
        ΔVBE by 13%.
      - blocks accuracy rows
-     - Every select is registered on the falling clock edge in the middle of slot 1.
-     - ``conversion`` prints ``select_margin_us`` (3.75 us at tt on a conversion cut to four cycles with a sequencer
-       built for four). Its goal of at least 1 us
-       at every corner comes with the first conversion that runs to its end.
+     - Every select is registered on the rising clock edge that starts slot 1, 2.5 us before φ1d falls.
+     - ``select_lead`` (at least 1 us) on ``conversion`` at every corner, from ``ruddytherm/timing.py``, which reads
+       a change between the two sampling instants of a cycle as negative.
    * - R3
      - bs could not reach the switches before φ2 without adding a cycle of loop delay or racing φ2.
      - blocks the conversion rows
-     - cmp is registered on the falling edge in the middle of slot 1, 1.25 us ahead of φ2.
-     - ``conversion`` prints ``bs_lead_ns`` (1,279 ns on the same four-cycle run). Its goal of at least 200 ns
-       at every corner comes with the first conversion that runs to its end.
+     - The comparator is strobed as φ1 begins and cmp is registered on the rising edge that starts slot 1, 2.5 us
+       after the strobe and 2.5 us ahead of φ2.
+     - ``bs_lead`` (at least 200 ns) on ``conversion`` at every corner; a change inside φ2d reads negative.
    * - R4
      - ρ at 27 °C is about 0.42, not 0.39, because the kit's npn13G2 has NF = 1.018 and an emitter resistance.
      - costs margin
@@ -228,15 +230,20 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - ``wakeup`` judged the sampling instant of the first settled cycle, not the end of the first integrating cycle,
        and tried one release phase only.
      - wake-up judged at the wrong instant
-     - Not yet repaired. The wake-up measurement is reworked with the lean drive chain, which moves the edges it
-       judges.
-     - Later work on the whole conversion in the sign-off; ``wakeup`` prints ``first_cycle_us`` meanwhile.
+     - ``wakeup.time_us`` is the end of φ2 (φ2d falling) of the first integrating ΔVBE cycle from which every ΔVBE
+       stays within 0.1% of its state's final value, with pd released 25 ns after a rising clock edge, the worst
+       phase of the logic bench's sweep (see V1).
+     - ``wakeup`` at every corner; ``tests/test_dvbe.py``.
    * - M3
      - The conversion costs 100 to 120 CPU-min a corner, so the density rows and the model's agreement cannot run in
        CI.
      - keeps three locked rows out of CI
-     - A lean drive chain (fewer logic stages at each edge, fewer bursts a cycle, fewer MOS), not tolerances.
-     - Later work on the whole conversion in the sign-off; ``make conversion`` meanwhile.
+     - A lean drive chain: three-stage level shifters driven in both polarities, the strobe on the phase bit, bs
+       and the selects on one edge, a clock generator of three stages, single-gate switch decoders and a 1 us step
+       cap. A converting cycle costs half the Newton iterations × MOS of the landed chain, the 95 us cut 0.53 of
+       it (``doc/failures/conversion_cpu_time.md``).
+     - ``conversion`` at every corner in the sign-off: ``density_typical``, ``density_corners``,
+       ``model_agreement``; the CPU time and CI's wall time in README.
    * - M4
      - The ΔVBE measurement read both diode nodes before φ1 fell, while each half of integrator 1 samples one node at
        the end of φ1 and the other at the end of φ2.
@@ -265,13 +272,15 @@ M1 to M7, and its reading of the revised plan P1 to P5.
        longer under CI's load.
      - risks the CI limit
      - The conversion's allowance is set in wall time under CI's load, with the design aim in iterations × MOS.
-     - Later work on the whole conversion in the sign-off; CI's wall time in README meanwhile.
+       ``make check`` runs the three configurations side by side, the main one on six cores.
+     - CI's wall time on a clean clone in README.
    * - P2
      - Moving the selects onto the φ2 edge passes both timing guards but races φ1d's fall of the next sample.
      - a systematic ΔVBE error no guard sees
-     - The selects stay on the falling edge in the middle of slot 1. The windows are stated, and the select guard will
-       also measure to φ1d's fall.
-     - Later work on the lean drive chain, which moves edges.
+     - The strobe moved onto the φ1 edge, and bs with the selects onto the edge that carried the strobe. The select
+       guard measures to φ1d's fall and the bs guard to φ2d's rise, both signed.
+     - ``select_lead`` and ``bs_lead`` on ``conversion``; ``tests/test_timing.py`` (changes racing either sampling
+       instant read negative).
    * - P3
      - A trim code of "mean less curve count" doubles the offset instead of removing it.
      - wrong result at every non-typical corner
@@ -300,3 +309,30 @@ M1 to M7, and its reading of the revised plan P1 to P5.
      - ``tests/test_dvbe.py`` for each order; the ``logic`` bench checks 1,210 a state in the specified and permutation
        orders, and in the bitstream-controlled order that ΔVBE and VBE cycles each step through their own rotation
        with state weights within 120 of each other.
+   * - V1
+     - ``wakeup`` read the end of φ1 of the first settled cycle and the deck wrote neither int_reset nor bs, so the
+       held reset cycles counted. The first integrating cycle ended 35.0 to 37.5 us after the release.
+     - wake-up judged at the wrong instant; margin thin
+     - The measurement counts only integrating ΔVBE cycles and judges the end of φ2. The logic bench steps the
+       release across a clock period in 50 ns steps and fails past the plan's figure. The transistors showed that
+       the first decision after the reset can be a VBE cycle (47.5 us at tt and fast_hot with two held cycles), so
+       the sequencer now holds one cycle, which the front end's settling allows at every corner
+       (``doc/failures/wakeup_residual.md``).
+     - ``wakeup`` at every corner; the ``logic`` bench's ``wakeup_worst_us``; ``tests/test_dvbe.py``.
+   * - V4
+     - The loop bench found no operating point at ff with slow passives, 105 °C and 3.6 V.
+     - a stability row unmeasured at one crossing
+     - A clocked transient writes the node voltages at mid φ1 and mid φ2 with ``wrnodev``, and a second circuit reads
+       them as ``.nodeset`` for each held state (``doc/failures/ota_loop_operating_point.md``).
+     - ``ota_phase_margin_crossings`` and ``ota_cm_phase_margin_crossings`` at every crossing.
+   * - W2
+     - With bs written, a 300 us wake-up run held too few ΔVBE cycles for the rule at fast_hot.
+     - the wake-up row cannot run
+     - The run is 570 us, so every state recurs after the latest cycle the rule may return.
+     - ``wakeup`` at every corner; the measurement fails on a run too short.
+   * - W4
+     - ``.ac`` solves its own operating point and optran keeps pulse sources at their time-zero value, so the clocked
+       state cannot be taken directly.
+     - a repair that cannot work
+     - The clocked state is written with ``wrnodev`` and read back as ``.nodeset`` (V4).
+     - ``ota_loop`` at every corner and crossing.

@@ -14,9 +14,9 @@ on sg13_hv devices, makes its own bias, and the logic runs from 1.08 to 1.32 V o
  +-v--------------------- rt_sequencer (VDDD, SV) ----------+-------------+
  | wake-up | slot and cycle counters | DEM state mod 12 | sinc2 count+trim |
  +--------------------------------------------------------^---------------+
-   | phase strobe dir[5:0] swap order bs int_reset        | cmp (VDDD)
+   | ph dir[5:0] swap order bs int_reset, both polarities | cmp (VDDD)
    | pd (buffered from the pin, not registered)           |
- rt_levelup x13 (VDDD -> VDDA)                            |
+ rt_levelup x12 (VDDD -> VDDA)                            |
    |                                                      |
  rt_clockgen --> phi1 phi1d phi2 phi2d (non-overlapping)  |
    |                                                      |

@@ -24,9 +24,9 @@ from which the temperature follows through a fixed readout curve after a one-poi
  +-v--------------------- rt_sequencer (VDDD, SV) ----------+-------------+
  | wake-up | slot and cycle counters | DEM state mod 12 | sinc2 count+trim |
  +--------------------------------------------------------^---------------+
-   | phase strobe dir[5:0] swap order bs int_reset        | cmp (VDDD)
+   | ph dir[5:0] swap order bs int_reset, both polarities | cmp (VDDD)
    | pd (buffered from the pin, not registered)           |
- rt_levelup x13 (VDDD -> VDDA)                            |
+ rt_levelup x12 (VDDD -> VDDA)                            |
    |                                                      |
  rt_clockgen --> phi1 phi1d phi2 phi2d (non-overlapping)  |
    |                                                      |
@@ -87,17 +87,18 @@ current. The analog pd is buffered straight from the pin, so the bias and front 
 stopped or rst_n is low.
 
 Once pd and rst_n are both released, the synchroniser releases the sequencer on the second rising clock edge. The
-phases start on the third edge, and two modulator cycles run with both integrators held in reset, to let the bias
-and the diode nodes settle. The reset is released on the 11th rising edge after the release, and the conversion runs
-240 cycles from element-matching state 0. Valid rises on the 969th rising edge after the release and stays high for
-one clock. Conversions then follow back to back, each from reset, and valid comes every 964 clocks (2.41 ms at
+phases start on the third edge, and one modulator cycle runs with both integrators held in reset, to let the bias,
+the common-mode voltage and the diode nodes settle. One held cycle is enough at every corner on the transistors,
+and a second would put the first ΔVBE cycle past 40 us when the first decision is a VBE cycle. The reset is
+released on the 7th rising edge after the release, and the conversion runs 240 cycles from element-matching state
+0. Valid rises on the 965th rising edge after the release and stays high for one clock. Conversions then follow back to back, each from reset, and valid comes every 964 clocks (2.41 ms at
 400 kHz). count holds its value through a power-down, and only rst_n clears it. A power-down that no clock edge
 samples (clk stopped, or a short pd pulse between edges) still ends the conversion under way, which then never
 reports, and a wake-up and a whole new conversion follow.
 
 A modulator cycle is four clock slots. φ1 spans slots 0 and 1, and φ2 spans slots 2 and 3. The comparator is strobed
-on the rising edge into slot 1, and the bit, the element-matching state and the sampling order change on the falling
-edge in the middle of slot 1.
+by the phase bit as φ1 begins, and the bit, the element-matching state and the sampling order change together on the
+rising edge into slot 1, 2.5 us before each half of integrator 1 takes its first sample.
 
 The count is
 
