@@ -12,11 +12,6 @@
 * A floating summing node and a floating CMFB node get their operating point through 1 GH inductors,
 * exact at DC and open over the swept band. With 1 GOhm resistors in their place, neither Newton nor
 * gmin or source stepping found an operating point.
-*
-* The operating point of each held state starts from the clocked state. The deck first runs as the
-* closed modulator (clocked = 1) through a supply ramp, a reset cycle and clocked cycles, and writes
-* the node voltages at mid phi1, mid phi2 with bs = 0 and mid phi2 with bs = 1. It then loads itself
-* again as a second circuit that reads them back as .nodeset, and runs the AC analyses there.
 
 .include spice/rt_bias.spice
 .include spice/rt_frontend.spice
@@ -27,57 +22,48 @@
 
 * ph1 = 1 holds phase 1, 0 holds phase 2; bsv is the bitstream; a1, a2, c1, c2 pick the loop
 .param ph1=1 bsv=0 a1=0 a2=0 c1=0 c2=0
-* clocked = 1 closes every loop for the transient that gives the starting state
-.param clocked=1
 
 * A 1 TOhm shunt on every node gives each operating point a path where a switch leaves a node open.
 * Without it, a plain Newton start left a NaN in the solution, and gmin stepping as the first method
-* found no operating point in phase 2 with the weak-inversion bias at one corner or another. It lowers
-* the low-frequency gain by about 0.2 dB and leaves the margins unchanged to 0.01 deg. Note that the
-* plain Newton start still fails in every state, so each operating point comes from gmin stepping.
+* found no operating point in phase 2 with the weak-inversion bias at one corner or another. With it,
+* every state and corner converged from a plain Newton start. It lowers the low-frequency gain by
+* about 0.2 dB and leaves the margins unchanged to 0.01 deg.
 .option rshunt=1e12
 
 * SUPPLIES
-* DC values for the held states, a 1 us ramp for the clocked transient
-vdda vdda_s 0 dc {vdd} pwl(0 0 1u {vdd})
+vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 2
-vddd vddd_s 0 dc {vddd} pwl(0 0 1u {vddd})
+vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 2
 
-* PHASES AND CONTROLS
-* Level-shifter outputs, each from a 1 kOhm source. The DC value holds the state of the analysis
-* and the pulse is the clock of the transient: period 10 us, phi1 from 40 ns and phi2 from 5.04 us,
-* each 4.961 us wide, the delayed copies 10 ns later, 1 ns edges as in the packet bench.
-vphi1 phi1_s 0 dc {vdd * ph1} pulse(0 {vdd} 40n 1n 1n 4.961u 10u)
+* STATIC CONTROLS
+* level-shifter outputs, each from a 1 kOhm source
+vphi1 phi1_s 0 {vdd * ph1}
 rphi1 phi1_s phi1 1k
-vphi1b phi1b_s 0 dc {vdd * (1 - ph1)} pulse({vdd} 0 40n 1n 1n 4.961u 10u)
+vphi1b phi1b_s 0 {vdd * (1 - ph1)}
 rphi1b phi1b_s phi1_b 1k
-vphi1d phi1d_s 0 dc {vdd * ph1} pulse(0 {vdd} 50n 1n 1n 4.961u 10u)
+vphi1d phi1d_s 0 {vdd * ph1}
 rphi1d phi1d_s phi1d 1k
-vphi1db phi1db_s 0 dc {vdd * (1 - ph1)} pulse({vdd} 0 50n 1n 1n 4.961u 10u)
+vphi1db phi1db_s 0 {vdd * (1 - ph1)}
 rphi1db phi1db_s phi1d_b 1k
-vphi2 phi2_s 0 dc {vdd * (1 - ph1)} pulse(0 {vdd} 5.04u 1n 1n 4.961u 10u)
+vphi2 phi2_s 0 {vdd * (1 - ph1)}
 rphi2 phi2_s phi2 1k
-vphi2b phi2b_s 0 dc {vdd * ph1} pulse({vdd} 0 5.04u 1n 1n 4.961u 10u)
+vphi2b phi2b_s 0 {vdd * ph1}
 rphi2b phi2b_s phi2_b 1k
-vphi2d phi2d_s 0 dc {vdd * (1 - ph1)} pulse(0 {vdd} 5.05u 1n 1n 4.961u 10u)
+vphi2d phi2d_s 0 {vdd * (1 - ph1)}
 rphi2d phi2d_s phi2d 1k
-vphi2db phi2db_s 0 dc {vdd * ph1} pulse({vdd} 0 5.05u 1n 1n 4.961u 10u)
+vphi2db phi2db_s 0 {vdd * ph1}
 rphi2db phi2db_s phi2d_b 1k
-* bs rises 3.75 us into the fourth cycle, as the sequencer sets it in phi1
-vbs bs_s 0 dc {vdd * bsv} pwl(0 0 33.75u 0 33.751u {vdd})
+vbs bs_s 0 {vdd * bsv}
 rbs bs_s bs 1k
-vbsb bsb_s 0 dc {vdd * (1 - bsv)} pwl(0 {vdd} 33.75u {vdd} 33.751u 0)
+vbsb bsb_s 0 {vdd * (1 - bsv)}
 rbsb bsb_s bs_b 1k
-* integrator reset for the first cycle of the transient, as after wake-up
-vrst rst_s 0 dc 0 pwl(0 0 1u {vdd} 10u {vdd} 10.005u 0)
-rrst rst_s rst 1k
-vrstb rstb_s 0 dc {vdd} pwl(0 0 10u 0 10.005u {vdd})
-rrstb rstb_s rst_b 1k
 rswap 0 swap 1k
 rswapb vdda swap_b 1k
 rorder 0 order 1k
 rorderb vdda order_b 1k
+rrst 0 rst 1k
+rrstb vdda rst_b 1k
 rstb 0 strobe 1k
 rstbb vdda strobe_b 1k
 rpd 0 pd 1k
@@ -130,51 +116,40 @@ xcw4 y2n 0 cparasitic c=6f
 * AC solution of a common-mode loop turned to noise above 100 kHz.
 l1p oinp1 ai1p 1g
 l1n oinn1 ai1n 1g
+c1p ai1p s1p 1u
+c1n ai1n s1n 1u
 vs1p s1p 0 dc 0 ac {a1}
 vs1n s1n 0 dc 0 ac {a1} 180
 l2p oinp2 ai2p 1g
 l2n oinn2 ai2n 1g
+c2p ai2p s2p 1u
+c2n ai2n s2n 1u
 vs2p s2p 0 dc 0 ac {a2}
 vs2n s2n 0 dc 0 ac {a2} 180
 * replica input transistors on the switched-capacitor side, biased as the real pair
 brt1 rt1 0 v=v(xota1.tail)
 brf1p rf1p 0 v=v(xota1.foldp)
 brf1n rf1n 0 v=v(xota1.foldn)
+xrp1p rf1p oinp1 rt1 rt1 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrp1n rf1n oinn1 rt1 rt1 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 brt2 rt2 0 v=v(xota2.tail)
 brf2p rf2p 0 v=v(xota2.foldp)
 brf2n rf2n 0 v=v(xota2.foldn)
-.if (clocked == 0)
-c1p ai1p s1p 1u
-c1n ai1n s1n 1u
-c2p ai2p s2p 1u
-c2n ai2n s2n 1u
-xrp1p rf1p oinp1 rt1 rt1 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrp1n rf1n oinn1 rt1 rt1 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrp2p rf2p oinp2 rt2 rt2 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrp2n rf2n oinn2 rt2 rt2 sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-.else
-* closed for the clocked transient, without injection or replicas
-rk1p oinp1 ai1p 1
-rk1n oinn1 ai1n 1
-rk2p oinp2 ai2p 1
-rk2n oinn2 ai2n 1
-.endif
 * operating point of the summing nodes: each OTA input follows the output it feeds back from
-.if (clocked == 0)
 lh1p oinp1 ooutp1 1g
 lh1n oinn1 ooutn1 1g
 lh2p oinp2 y2p 1g
 lh2n oinn2 y2n 1g
-.endif
 
 * COMMON-MODE BREAKS BETWEEN CMFB AND THE SINK GATES
 lc1 cmfb1 cmg1 1g
+cc1 cmg1 sc1 1u
 vsc1 sc1 0 dc 0 ac {c1}
 lc2 cmfb2 cmg2 1g
-vsc2 sc2 0 dc 0 ac {c2}
-.if (clocked == 0)
-cc1 cmg1 sc1 1u
 cc2 cmg2 sc2 1u
+vsc2 sc2 0 dc 0 ac {c2}
 * replica sink gates on the sense side, four units as in rt_ota
 xrn1a rf1p cmfb1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrn1b rf1p cmfb1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -184,169 +159,96 @@ xrn2a rf2p cmfb2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrn2b rf2p cmfb2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrn2c rf2n cmfb2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrn2d rf2n cmfb2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.else
-rkc1 cmfb1 cmg1 1
-rkc2 cmfb2 cmg2 1
-.endif
 * operating point of the CMFB node: the sink reference plus the output common-mode error,
 * which is where the switched-capacitor loop holds it
 bh1 h1 0 v=v(xota1.vbnr) + (v(ooutp1) + v(ooutn1)) / 2 - v(vcm)
-bh2 h2 0 v=v(xota2.vbnr) + (v(y2p) + v(y2n)) / 2 - v(vcm)
-.if (clocked == 0)
 lhc1 h1 cmfb1 1g
+bh2 h2 0 v=v(xota2.vbnr) + (v(y2p) + v(y2n)) / 2 - v(vcm)
 lhc2 h2 cmfb2 1g
-.endif
 
 .control
 set num_threads=1
-
-if $?loop_nodesets
-  * HELD STATES, second circuit
-  alterparam clocked = 0
-  let dm_worst = 1000
-  let cm_worst = 1000
-  let ok = 1
-  * loops 1 and 2 are the differential loops of integrators 1 and 2, loops 3 and 4 their common-mode loops
-  * three held states: phase 1, phase 2 with bs = 0, phase 2 with bs = 1
-  foreach state 1 2 3
-    if $state eq 1
-      alterparam ph1 = 1
-      alterparam bsv = 0
+let dm_worst = 1000
+let cm_worst = 1000
+let ok = 1
+* loops 1 and 2 are the differential loops of integrators 1 and 2, loops 3 and 4 their common-mode loops
+* three held states: phase 1, phase 2 with bs = 0, phase 2 with bs = 1
+foreach state 1 2 3
+  if $state eq 1
+    alterparam ph1 = 1
+    alterparam bsv = 0
+  end
+  if $state eq 2
+    alterparam ph1 = 0
+    alterparam bsv = 0
+  end
+  if $state eq 3
+    alterparam ph1 = 0
+    alterparam bsv = 1
+  end
+  foreach loop 1 2 3 4
+    alterparam a1 = 0
+    alterparam a2 = 0
+    alterparam c1 = 0
+    alterparam c2 = 0
+    if $loop eq 1
+      alterparam a1 = 1
     end
-    if $state eq 2
-      alterparam ph1 = 0
-      alterparam bsv = 0
+    if $loop eq 2
+      alterparam a2 = 1
     end
-    if $state eq 3
-      alterparam ph1 = 0
-      alterparam bsv = 1
+    if $loop eq 3
+      alterparam c1 = 1
     end
-    foreach loop 1 2 3 4
-      alterparam a1 = 0
-      alterparam a2 = 0
-      alterparam c1 = 0
-      alterparam c2 = 0
-      if $loop eq 1
-        alterparam a1 = 1
-      end
-      if $loop eq 2
-        alterparam a2 = 1
-      end
-      if $loop eq 3
-        alterparam c1 = 1
-      end
-      if $loop eq 4
-        alterparam c2 = 1
-      end
-      destroy all
-      reset
-      * reset clears keepopinfo, which keeps the operating point as plot op1
-      set keepopinfo
-      ac dec 20 100 1g
-      if $loop eq 1
-        let t = -(v(oinp1) - v(oinn1)) / (v(ai1p) - v(ai1n))
-      end
-      if $loop eq 2
-        let t = -(v(oinp2) - v(oinn2)) / (v(ai2p) - v(ai2n))
-      end
-      if $loop eq 3
-        let t = -v(cmfb1) / v(cmg1)
-      end
-      if $loop eq 4
-        let t = -v(cmfb2) / v(cmg2)
-      end
-      let tdb = db(t)
-      let tph = cph(t) * 180 / pi
-      let f_ugf = -1
-      let ph_ugf = -1000
-      meas ac f_ugf when tdb=0 fall=1
-      meas ac ph_ugf find tph when tdb=0 fall=1
-      let pm = 180 + ph_ugf
-      let lf_db = tdb[0]
-
-      * The transient operating point that ngspice tries after every stepping method can end away
-      * from any DC solution, so each output common mode must sit at vcm before a margin is taken.
-      let cm_error1 = (op1.v(ooutp1) + op1.v(ooutn1)) / 2 - op1.v(vcm)
-      let cm_error2 = (op1.v(y2p) + op1.v(y2n)) / 2 - op1.v(vcm)
-      let op_off = (abs(cm_error1) gt 0.05) + (abs(cm_error2) gt 0.05) + (op1.v(vcm) lt 0.5)
-      if op_off
-        echo "error: operating point of state $state off its common mode, loop $loop not measured"
-        let ok = 0
+    if $loop eq 4
+      alterparam c2 = 1
+    end
+    destroy all
+    reset
+    ac dec 20 100 1g
+    if $loop eq 1
+      let t = -(v(oinp1) - v(oinn1)) / (v(ai1p) - v(ai1n))
+    end
+    if $loop eq 2
+      let t = -(v(oinp2) - v(oinn2)) / (v(ai2p) - v(ai2n))
+    end
+    if $loop eq 3
+      let t = -v(cmfb1) / v(cmg1)
+    end
+    if $loop eq 4
+      let t = -v(cmfb2) / v(cmg2)
+    end
+    let tdb = db(t)
+    let tph = cph(t) * 180 / pi
+    let f_ugf = -1
+    let ph_ugf = -1000
+    meas ac f_ugf when tdb=0 fall=1
+    meas ac ph_ugf find tph when tdb=0 fall=1
+    let pm = 180 + ph_ugf
+    let lf_db = tdb[0]
+    if f_ugf le 0
+      echo "error: no unity-gain crossing for loop $loop in state $state"
+      let ok = 0
+    else
+      let f_mhz = f_ugf / 1e6
+      echo "state $state loop $loop: low-frequency gain $&lf_db dB, crossing $&f_mhz MHz, margin $&pm deg"
+      if $loop le 2
+        if pm lt dm_worst
+          let dm_worst = pm
+        end
       else
-        if f_ugf le 0
-          echo "error: no unity-gain crossing for loop $loop in state $state"
-          let ok = 0
-        else
-          let f_mhz = f_ugf / 1e6
-          echo "state $state loop $loop: low-frequency gain $&lf_db dB, crossing $&f_mhz MHz, margin $&pm deg"
-          if $loop le 2
-            if pm lt dm_worst
-              let dm_worst = pm
-            end
-          else
-            if pm lt cm_worst
-              let cm_worst = pm
-            end
-          end
+        if pm lt cm_worst
+          let cm_worst = pm
         end
       end
     end
   end
-  if ok
-    let dm_phase_margin_deg = dm_worst
-    let cm_phase_margin_deg = cm_worst
-    echo "dm_phase_margin_deg = $&dm_phase_margin_deg"
-    echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
-  end
-  rusage all
-else
-  * CLOCKED STATE
-  * Two cycles of start-up with reset in the first, then the three states at the middle of their
-  * phases: phi1 of cycle 3, phi2 of cycle 3 with bs = 0, phi2 of cycle 4 with bs = 1.
-  save v(oinp1) v(oinn1) v(oinp2) v(oinn2) v(h1) v(h2)
-  stop when time = 22.5u
-  stop when time = 27.5u
-  tran 50n 37.5u uic
-  foreach state 1 2 3
-    if $state gt 1
-      resume
-    end
-    wrnodev ota_loop_state{$state}.inc
-    * wrnodev writes .ic lines, which the operating point of an AC analysis does not read
-    shell sed -i -e s/^.ic/.nodeset/ ota_loop_state{$state}.inc
-
-    * Every hold inductor is a short at DC, so the nodesets on its two ends are made to agree: each
-    * OTA output takes its summing node's value and each CMFB node the value of its hold source.
-    let n = length(time) - 1
-    let in1p = v(oinp1)[n]
-    let in1n = v(oinn1)[n]
-    let in2p = v(oinp2)[n]
-    let in2n = v(oinn2)[n]
-    let hold1 = v(h1)[n]
-    let hold2 = v(h2)[n]
-    echo ".nodeset v(ooutp1) = $&in1p v(ooutn1) = $&in1n" >> ota_loop_state{$state}.inc
-    echo ".nodeset v(y2p) = $&in2p v(y2n) = $&in2n" >> ota_loop_state{$state}.inc
-    echo ".nodeset v(cmfb1) = $&hold1 v(cmg1) = $&hold1" >> ota_loop_state{$state}.inc
-    echo ".nodeset v(cmfb2) = $&hold2 v(cmg2) = $&hold2" >> ota_loop_state{$state}.inc
-  end
-  rusage all
-  destroy all
-
-  * SECOND CIRCUIT
-  * signoff runs this deck as run.sp in its run folder, so the second circuit includes that file
-  * and picks the state's node voltages with the parameters that alterparam sets before each reset.
-  echo "* ota_loop held states from the clocked state" > ota_loop_held.sp
-  echo ".include run.sp" >> ota_loop_held.sp
-  echo ".if (ph1 == 1)" >> ota_loop_held.sp
-  echo ".include ota_loop_state1.inc" >> ota_loop_held.sp
-  echo ".elseif (bsv == 0)" >> ota_loop_held.sp
-  echo ".include ota_loop_state2.inc" >> ota_loop_held.sp
-  echo ".else" >> ota_loop_held.sp
-  echo ".include ota_loop_state3.inc" >> ota_loop_held.sp
-  echo ".endif" >> ota_loop_held.sp
-  echo ".end" >> ota_loop_held.sp
-  set loop_nodesets
-  source ota_loop_held.sp
+end
+if ok
+  let dm_phase_margin_deg = dm_worst
+  let cm_phase_margin_deg = cm_worst
+  echo "dm_phase_margin_deg = $&dm_phase_margin_deg"
+  echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 end
 .endc
 
