@@ -21,6 +21,9 @@ $(COSIM): $(RTL)
 	ln -s ../../rtl/rt_sequencer_cosim.sv build/cosim/rt_sequencer_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module rt_sequencer_cosim ../../rtl/rt_sequencer.sv rt_sequencer_cosim.v > vlnggen.log 2>&1
 	test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+	# The benches list the outputs in this order, and the Verilator shim reads at most 32 bits of a port.
+	grep -A1 '^VL_DATA(16,result,15,0)$$' build/cosim/rt_sequencer_cosim_obj_dir/outputs.h | grep -q '^VL_DATA(,lines,21,0)$$' \
+		|| { echo "vlnggen put the outputs in another order:"; cat build/cosim/rt_sequencer_cosim_obj_dir/outputs.h; exit 1; }
 
 # FRONT-END LAYOUT
 # Always rerun: a patched copy of the project may hold a GDS newer than its script.

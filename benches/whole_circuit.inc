@@ -100,6 +100,7 @@ xipd pd_analog_b pd vddd 0 sg13g2_inv_1
 .model to_logic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
 .model to_rail dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
 .model to_unit dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
+* vlnggen puts the 16-bit result before the 22 lines, and each port stays within the 32 bits that its shim reads.
 abridge_in [clk rst_n pd cmp trim_source] [d_clk d_rst_n d_pd d_cmp d_zero] to_logic
 aseq [d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_cmp d_pd d_rst_n d_clk]
 + [d_valid d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
